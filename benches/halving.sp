@@ -70,6 +70,10 @@ meas tran neg00  find rneg at=255n
 meas tran early  find v(xh.top_b) at=735n
 meas tran final  find v(xh.top_b) at=885n
 meas tran bottom find v(xh.bottom_b) at=885n
+let rpos2 = v(xh.top_b) - v(xh.bottom_b)
+let rneg2 = v(xh.top_d) - v(xh.bottom_d)
+meas tran pos2   find rpos2 at=885n
+meas tran neg2   find rneg2 at=885n
 let asymmetry = -neg1/pos1 - 1
 let halving_error = abs(early - final) / abs(final - bottom)
 let pos_mv = 1000 * pos1
@@ -78,5 +82,13 @@ echo "r_pos_mv = $&pos_mv"
 echo "r_neg_mv = $&neg_mv"
 echo "pair_asymmetry = $&asymmetry"
 echo "halving_error = $&halving_error"
+
+* Ratio of each pair from its second halving, in which the second capacitor
+* is the source: 1 - 2 R2/R1 = (CA - CB) / (CA + CB) plus the share of the
+* top-plate strays, which is the same in every mismatch sample.
+let epsilon_pos = 1 - 2 * pos2 / pos1
+let epsilon_neg = 1 - 2 * neg2 / neg1
+echo "epsilon_pos = $&epsilon_pos"
+echo "epsilon_neg = $&epsilon_neg"
 .endc
 .end

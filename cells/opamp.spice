@@ -67,19 +67,4 @@ XMload  out    plocal vdd   vdd  sg13_lv_pmos w=72u  l=1u ng=6
 XRzero  out1   zero   vss   rppd w=1u l=24u
 XCmill  zero   out    cap_cmim w=18u l=18u
 
-*------------------------------------------------------------------------------
-* Estimated wire load
-*------------------------------------------------------------------------------
-* 5 fF on each short internal net, 10 fF on out1 for its longer route
-Cwtail  tail   vss 5f
-Cwfoldl foldl  vss 5f
-Cwfoldr foldr  vss 5f
-Cwmir   mirror vss 5f
-Cwboost boost  vss 5f
-Cwout1  out1   vss 10f
-Cwzero  zero   vss 5f
-Cwloc   plocal vss 5f
-Cwtopl  topl   vss 5f
-Cwtopr  topr   vss 5f
-
 .ends opamp

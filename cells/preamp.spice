@@ -20,6 +20,10 @@ XMpdn    pdb   pd    vss   vss   sg13_lv_nmos w=0.3u l=0.13u   $ logic
 XMbias   nbias pdb   ntail vss   sg13_lv_nmos w=1u   l=0.13u   $ passes nbias, no current
 XMbiasz  ntail pd    vss   vss   sg13_lv_nmos w=0.5u l=0.13u   $ holds the mirrors off
 XMpcz    pcm   pdb   vdd   vdd   sg13_lv_pmos w=0.5u l=0.13u   $ holds the loads off
+* Tail footer. In power-down the input gates float up to the outputs, which
+* the load resistors hold at the supply, and the tail device alone leaked
+* 57 nA at ff_hot. The footer stacks a second off device under it.
+XMfoot   foot  pdb   vss   vss   sg13_lv_nmos w=10u  l=0.13u   $ wide, for a small drop in the tail
 
 * output release, about 50 ns after az falls
 * A 1 uA sink slows only the falling edge of azs, and the low-threshold
@@ -103,7 +107,7 @@ XCinn    xn    pn    cap_cmim w=18.3u l=18.3u                  $ 0.5 pF, ten tim
 * set the output common mode by their own gate voltage, and carry a fixed
 * current for the difference, which only the resistors and the output
 * resistances load. The gain is about 10 at tt.
-XMtail   tail  ntail vss   vss   sg13_lv_nmos w=4u   l=1u      $ 20 uA, twice the bias unit
+XMtail   tail  ntail foot  vss   sg13_lv_nmos w=4u   l=1u      $ 20 uA, twice the bias unit
 XM1      aon   xp    tail  vss   sg13_lv_nmos w=10u  l=0.3u    $ weak inversion, gm/id near 20
 XM2      aop   xn    tail  vss   sg13_lv_nmos w=10u  l=0.3u    $ weak inversion, gm/id near 20
 XMlp     aon   pcm   vdd   vdd   sg13_lv_pmos w=10u  l=0.5u    $ low gate voltage for headroom
@@ -144,6 +148,7 @@ Cwaon    aon   vss   8f
 Cwoutp   outp  vss   8f
 Cwoutn   outn  vss   8f
 Cwtail   tail  vss   5f
+Cwfoot   foot  vss   2f
 Cwpcm    pcm   vss   5f
 Cwazi    azi   vss   2f
 Cwazs    azs   vss   2f

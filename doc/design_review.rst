@@ -72,7 +72,10 @@ none is recorded yet.
      - Leakage into floating nodes at ff_hot.
      - Serious
      - Small op-amp input device, per-step auto-zero.
-     - The 88-cycle hold transient is not built yet.
+     - ``benches/hold_leakage.sp`` holds G, mid, the parked plate and inn at
+       their read levels. Their leakage drifts d by 8.7, 41.2 and 68.9 uV
+       at tt, ss_cold and ff_hot (signoff sim), against 4 uV, so the row
+       hold_leakage_drift fails at every corner.
    * - R8
      - Logic leakage breaks the power-down row and is invisible in d_cosim.
      - Serious
@@ -220,10 +223,10 @@ none is recorded yet.
        2.09 uA at ff_hot against the 2 uA limit.
      - Serious
      - One always-on gate stops the clock at the pin while pd is high, and
-       the release flip-flops are clocked from its output. This is left to
-       later work.
-     - pd_current at ff_hot with the clock gated at the pin, left to later
-       work.
+       the release flip-flops are clocked from its output.
+     - A kit OR gate holds the clock high in power-down. pd_current gives
+       0.58 uA at ff_hot (CI), and the sequencer bench passes with
+       releases within 0.01 ns of either clock edge.
    * - T9
      - The leakage allowance was converted 2.5 times too small, since 10 pA
        for 100 ns on 2 pF is 0.5 uV. A parked holder floats about 500 ns, so
@@ -231,9 +234,10 @@ none is recorded yet.
      - Serious
      - Leakage gets at most 4 uV of d at ff_hot, about 3 pA per floating node
        over its real hold time.
-     - ``benches/step.sp`` at ff_hot with the real hold times gives step_uv
-       = +9.0 uV, d and the halving offset together. Leakage is not split
-       out of it, and no hold bench measures it on its own yet.
+     - ``benches/hold_leakage.sp`` gives the leakage of each node on its
+       own. At ff_hot the drift is -68.9 uV, and the step bench's d moves by
+       -68.4 uV between 27 and 85 C, so d already holds it. Both exceed the
+       4 uV share (doc/design_notes.md section 29).
    * - T10
      - The budget shares are slightly off. d at 20 uV gives 0.47 LSB, not
        0.44, and halving settled to 1e-4 costs 0.06 LSB with no line of its
@@ -301,21 +305,27 @@ averaging leaves.
 =====================
 
 R8 asked for the power-down current with and without the logic header. The
-table gives both from ``python3 -m model.power powerdown`` at ff_hot, on the
-schematic cells with the synthesized sequencer's gates, in the last CI run.
+table gives both from ``python3 -m model.power powerdown`` at ff_hot, with
+the synthesized sequencer's gates, before and after the clock was stopped at
+the pin (T8). The first column is the CI run before that change, the second
+the CI run of commit d2523d9 after it.
 
 .. list-table::
    :header-rows: 1
 
    * - Logic supply
-     - Current (uA)
+     - Clock running (uA)
+     - Clock stopped (uA)
    * - Behind the header
      - 2.09
+     - 0.58
    * - Tied to vdd
      - 5.77
+     - 4.18
 
-The header removes most of the logic leakage. The remaining 2.09 uA is 4%
-above the specification's limit and stands in signoff/pending.
+The bench also prints the current of each cell's supply pin. With the clock
+stopped, the switch drivers draw 0.27 uA, the always-on release stage
+0.11 uA and every other cell under 0.05 uA.
 
 4. Changes Since the Review
 ===========================

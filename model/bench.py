@@ -10,6 +10,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
+import numpy as np
+
 from model import transient
 from model.converter import IDEAL, code_of, ramp_linearity
 from model.spice import ROOT, SimulationError, command, corner_deck, deck_body, run
@@ -18,6 +20,9 @@ from model.step import run_step_bench
 CAPACITOR = re.compile(r"^\s*(X\S+)\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)u\b", re.IGNORECASE)
 THRESHOLD = 0.2e-3
+RATIO_SAMPLES = 30
+CAP_SECTION = re.compile(r"^(\.lib\s+\S*cornerCAP\.lib\s+cap_[a-z]+)\s*$", re.IGNORECASE | re.MULTILINE)
+SEED = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
 SEVEN = [0.25, 1 / 3, 0.5, 2 / 3, 0.75, 0.834, 0.951]
 STEP_FIGURES = ["step_uv", "ref_gain_first", "first_read_a_mv", "first_read_b_mv", "first_read_mv",
                 "fit_rms_uv", "pair_loss_ac"]
@@ -53,9 +58,46 @@ def pair_epsilon(areas, first, second):
     return (areas[first] - areas[second]) / (areas[first] + areas[second])
 
 
+def mismatch_header(text, seed):
+    """The corner's header with the MIM capacitors' mismatch on, at a fixed seed."""
+    text, sections = CAP_SECTION.subn(lambda match: match.group(1) + "_mismatch", text)
+    text, seeds = SEED.subn(f".option seed={seed}", text)
+    if sections != 1 or seeds != 1:
+        raise SimulationError("the corner header has no single cornerCAP.lib section and seed")
+    return text
+
+
+def pair_ratios(directory, seed=None):
+    """epsilon_pos and epsilon_neg from the halving bench, nominal or at one seed."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if seed is not None:
+        header = mismatch_header(header, seed)
+    deck = (f"pair ratios from the halving bench\n{header}\n"
+            f".include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{deck_body(ROOT / 'benches' / 'halving.sp')}\n.end\n")
+    name = "nominal" if seed is None else f"seed_{seed}"
+    figures = run(deck, Path(directory) / "ratios" / name, ["epsilon_pos", "epsilon_neg"])
+    return figures["epsilon_pos"], figures["epsilon_neg"]
+
+
+def sampled_ratios(directory, workers=2):
+    """Pair ratio offsets from the kit's MIM mismatch, one per fixed seed."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        nominal = pool.submit(pair_ratios, directory)
+        samples = [pool.submit(pair_ratios, directory, seed) for seed in range(1, RATIO_SAMPLES + 1)]
+        nominal_pos, nominal_neg = nominal.result()
+        return [(pos - nominal_pos, neg - nominal_neg) for pos, neg in (job.result() for job in samples)]
+
+
 def opamp_gain(directory):
     deck = corner_deck("op-amp gain for the model", deck_body(ROOT / "benches" / "opamp_ac.sp"))
     return run(deck, Path(directory) / "opamp_ac", ["gain_db"])["gain_db"]
+
+
+def hold_drift(directory):
+    """Signed drift in uV that leakage into the held read nodes adds to every later read."""
+    deck = corner_deck("hold leakage for the model", deck_body(ROOT / "benches" / "hold_leakage.sp"))
+    return run(deck, Path(directory) / "hold_leakage", ["drift_d_uv"])["drift_d_uv"]
 
 
 def corner_parameters(directory):
@@ -64,7 +106,9 @@ def corner_parameters(directory):
     The step bench's read gains are closed-loop figures that already hold the
     op-amp's finite gain and the settling of a read, so the model takes A as
     infinite and settling as zero here. The op-amp's gain is printed beside
-    them for reference.
+    them for reference. The step bench's d holds the leakage over the real
+    hold times too, so the hold bench's drift is split out of it rather than
+    added to it.
     """
     directory = Path(directory)
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -74,10 +118,13 @@ def corner_parameters(directory):
     with ThreadPoolExecutor(max_workers=2) as pool:
         step_job = pool.submit(run_step_bench, directory / "step")
         gain_job = pool.submit(opamp_gain, directory)
-        step, gain_db = step_job.result(), gain_job.result()
+        drift_job = pool.submit(hold_drift, directory)
+        step, gain_db, drift_uv = step_job.result(), gain_job.result(), drift_job.result()
     unread = [name for name, value in step.items() if not math.isfinite(value)]
     if unread:
         raise SimulationError("step bench figures not finite: " + ", ".join(unread))
+    if not math.isfinite(drift_uv):
+        raise SimulationError("hold leakage drift not finite")
 
     parameters = replace(IDEAL,
                          epsilon=pair_epsilon(areas, "XCA", "XCB"),
@@ -87,10 +134,12 @@ def corner_parameters(directory):
                          gain_pos=step["gain_pos"],
                          gain_neg=step["gain_neg"],
                          gain_res=step["gain_res"],
-                         step_error=step["read_step_uv"] * 1e-6,
+                         step_error=(step["read_step_uv"] - drift_uv) * 1e-6,
+                         leak_drift=drift_uv * 1e-6,
                          halving_offset=step["halving_offset_uv"] * 1e-6,
                          first_read=step["first_read_mv"] * 1e-3)
     print(f"opamp_gain_db = {gain_db:.3f}")
+    print(f"hold_drift_d_uv = {drift_uv:.6g}")
     for name in STEP_FIGURES:
         print(f"step_{name} = {step[name]:.6g}")
     print(f"step_bench_s = {step['step_bench_s']:.1f}")
@@ -102,12 +151,30 @@ def corner_parameters(directory):
 #------------------------------------------------------------------------------
 
 def dnl(directory):
+    """The ramp with the netlist's pair ratios, then with each sampled mismatch added."""
     parameters = replace(corner_parameters(directory), threshold=THRESHOLD)
-    linearity = ramp_linearity(parameters, points_per_code=64)
     print_parameters(parameters)
-    print(f"dnl_lsb = {linearity.worst_dnl:.4f}")
-    print(f"inl_lsb = {linearity.worst_inl:.4f}")
-    print(f"missing_codes = {linearity.missing_codes}")
+    netlist = ramp_linearity(parameters, points_per_code=64)
+    print(f"dnl_netlist_lsb = {netlist.worst_dnl:.4f}")
+    print(f"missing_codes_netlist = {netlist.missing_codes}")
+
+    # Mismatch samples of the pair ratios
+    offsets = sampled_ratios(directory)
+    worst = netlist
+    for seed, (positive, negative) in enumerate(offsets, start=1):
+        sample = replace(parameters, epsilon=parameters.epsilon + positive,
+                         epsilon_negative=parameters.negative_epsilon() + negative)
+        linearity = ramp_linearity(sample, points_per_code=64)
+        print(f"* seed {seed}: epsilon offsets {positive:+.3e} and {negative:+.3e}, "
+              f"DNL {linearity.worst_dnl:.4f} LSB, {linearity.missing_codes} missing")
+        if (linearity.missing_codes, linearity.worst_dnl) > (worst.missing_codes, worst.worst_dnl):
+            worst = linearity
+    spread = np.array(offsets)
+    print(f"epsilon_sigma_pos = {spread[:, 0].std(ddof=1):.4g}")
+    print(f"epsilon_sigma_neg = {spread[:, 1].std(ddof=1):.4g}")
+    print(f"dnl_lsb = {worst.worst_dnl:.4f}")
+    print(f"inl_lsb = {worst.worst_inl:.4f}")
+    print(f"missing_codes = {worst.missing_codes}")
 
 
 def print_parameters(parameters):
@@ -125,6 +192,7 @@ def print_parameters(parameters):
     print(f"model_gain_res = {p.gain_res:.6g}")
     print(f"model_first_read_mv = {p.first_read * 1e3:.6g}")
     print(f"model_step_uv = {p.step_error * 1e6:.6g}")
+    print(f"model_leak_drift_uv = {p.leak_drift * 1e6:.6g}")
     print(f"model_halving_offset_uv = {p.halving_offset * 1e6:.6g}")
     print(f"model_settling = {p.settling:.6g}")
     print(f"model_threshold_mv = {p.threshold * 1e3:.6g}")

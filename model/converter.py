@@ -29,6 +29,7 @@ class Parameters:
     gain_res:         float = 1.0    # gain with which a parked residue comes back
     first_read:       float = 0.0    # first read from C1 less Va - gain_neg R(1)
     step_error:       float = 0.0    # constant d added by every later read
+    leak_drift:       float = 0.0    # drift that leakage adds to every later read
     halving_offset:   float = 0.0    # level that the halvings in the bits leave on a pair at zero R
     gain:             float = np.inf # op-amp DC gain in the read
     settling:         float = 0.0    # unsettled share of each read step
@@ -102,7 +103,7 @@ def convert_pass(va, parameters, passes, rng=None):
 
     Vt(1)   = a (Va - gain_neg R(1)) + first_read
     bit(k)  = 1 if Vt(k) >= threshold,  s(k) = 2 bit(k) - 1
-    Vt(k+1) = a (gain_res Vt(k) - s(k) g(s) R(k+1)) + step_error
+    Vt(k+1) = a (gain_res Vt(k) - s(k) g(s) R(k+1)) + step_error + leak_drift
     g(s)    = gain_neg for a subtract (s = 1), gain_pos for an add (s = -1)
     a       = (1 - settling) / (1 + 1/A)
 
@@ -128,7 +129,7 @@ def convert_pass(va, parameters, passes, rng=None):
         if k + 1 < BITS:
             s = 2 * bits[k] - 1
             read = np.where(s > 0, p.gain_neg * negative[k + 1], p.gain_pos * positive[k + 1])
-            vt = a * (p.gain_res * vt - s * read) + p.step_error + noise()
+            vt = a * (p.gain_res * vt - s * read) + p.step_error + p.leak_drift + noise()
     return bits
 
 

@@ -164,6 +164,7 @@ def figures(time, waves, schedule):
         "halving_offset_uv": offset * 1e6,
         "gain_pos":       gain_pos,
         "gain_neg":       gain_neg,
+        "gain_difference_ppm": (gain_pos - gain_neg) * 1e6,
         "gain_res":       gain_res,
         "fit_rms_uv":     float(np.sqrt(np.mean(fit ** 2))) * 1e6,
         "ref_gain":       ref_gain,

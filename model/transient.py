@@ -198,7 +198,7 @@ def convert(fraction, directory, header, netlist, vdd, conversions=1, delay=1e-6
 
 def convert_all(fractions, directory, header, netlist, vdd, workers=None):
     """One ngspice run for each input, at most `workers` at a time."""
-    workers = workers or min(len(fractions), int(os.environ.get("CONVERT_WORKERS", "4")))
+    workers = workers or min(len(fractions), int(os.environ.get("CONVERT_WORKERS", "7")))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(convert, fraction, Path(directory) / f"input{index}",
                             header, netlist, vdd)

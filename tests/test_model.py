@@ -270,12 +270,13 @@ def corner(monkeypatch, tmp_path, figures):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     monkeypatch.setattr(bench, "run_step_bench", lambda directory: dict(figures))
     monkeypatch.setattr(bench, "opamp_gain", lambda directory: 84.0)
+    monkeypatch.setattr(bench, "hold_drift", lambda directory: figures.get("hold_drift_d_uv", -3.0))
     return bench.corner_parameters(tmp_path)
 
 
 def test_corner_takes_step_bench_terms(monkeypatch, tmp_path):
     parameters = corner(monkeypatch, tmp_path, STEP_FIGURES)
-    assert parameters.step_error == pytest.approx(12.5e-6, rel=1e-12)
+    assert parameters.step_error + parameters.leak_drift == pytest.approx(12.5e-6, rel=1e-12)
     assert parameters.gain_pos == 1.0010
     assert parameters.gain_neg == 0.9990
     assert parameters.gain_res == 0.9995
@@ -286,6 +287,26 @@ def test_corner_takes_step_bench_terms(monkeypatch, tmp_path):
 
     # The bench measures the first read against gain_neg R(1), as the model reads it
     assert parameters.first_read == pytest.approx(1.7e-3, abs=1e-12)
+
+    # The step bench's d already holds the leakage, so the hold bench's drift
+    # is split out of it and the two add up to the step bench's d
+    assert parameters.leak_drift == pytest.approx(-3e-6, rel=1e-12)
+    assert parameters.step_error == pytest.approx(15.5e-6, rel=1e-12)
+
+
+def test_leak_drift_adds_to_the_step_constant():
+    # A leak drift moves every later read as d does, so the two add
+    leak = replace(IDEAL, step_error=15e-6, leak_drift=-40e-6)
+    step = replace(IDEAL, step_error=-25e-6)
+    fractions = np.linspace(0.0, 1.0, 2001)
+    assert np.array_equal(np.array(convert_many(fractions, leak)), np.array(convert_many(fractions, step)))
+    assert ramp_linearity(replace(IDEAL, leak_drift=20e-6), 64).worst_dnl == pytest.approx(
+        ramp_linearity(replace(IDEAL, step_error=20e-6), 64).worst_dnl)
+
+
+def test_corner_fails_on_unread_hold_drift(monkeypatch, tmp_path):
+    with pytest.raises(SimulationError):
+        corner(monkeypatch, tmp_path, dict(STEP_FIGURES, hold_drift_d_uv=float("nan")))
 
 
 @pytest.mark.parametrize("name", ["read_step_uv", "halving_offset_uv", "gain_neg",

@@ -120,6 +120,7 @@ def test_add_and_subtract_gains_apart(gain_pos, gain_neg):
     result = figures(time, waves, schedule)
     assert result["gain_pos"] == pytest.approx(gain_pos, abs=1e-9)
     assert result["gain_neg"] == pytest.approx(gain_neg, abs=1e-9)
+    assert result["gain_difference_ppm"] == pytest.approx((gain_pos - gain_neg) * 1e6, abs=1e-3)
     assert result["gain_res"] == pytest.approx(1.0004, abs=1e-9)
     assert result["step_uv"] == pytest.approx(25.0, abs=1e-3)
     assert result["fit_rms_uv"] == pytest.approx(0.0, abs=1e-3)

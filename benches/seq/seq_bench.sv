@@ -94,7 +94,7 @@ module seq_bench;
     localparam int  MAX_MESSAGES = 40;
 
     logic        clk = 1'b0;
-    logic        pd = 1'b1;
+    logic        pd;
     logic        start = 1'b0;
     logic        d = 1'bx;
     logic [41:0] controls;
@@ -686,6 +686,36 @@ module seq_bench;
     always @(posedge pd)
         network_down();
 
+    // Core clock phases at full width, apart from those that pd cuts
+    real core_clock_edge = 0.0;
+    real pd_edge         = 0.0;
+
+    always @(pd)
+        pd_edge = $realtime;
+
+    always @(dut.core_clock) begin
+        if (!$isunknown(dut.core_clock) && core_clock_edge > pd_edge
+                && $realtime - core_clock_edge < PERIOD / 2 - 2.0)
+            fail($sformatf("core clock phase of %0.2f ns", $realtime - core_clock_edge));
+        core_clock_edge = $realtime;
+    end
+
+    // released moves only at a rising edge of clk or with pd
+    real rising_edge = 0.0;
+
+    always @(posedge clk)
+        rising_edge = $realtime;
+
+    always @(released) begin
+        real moved;
+        moved = $realtime;
+        #0.5;
+        if ($isunknown(released) && moved > 0.0)
+            fail("released unknown");
+        else if (!pd && moved - rising_edge > 5.0)
+            fail("released moved away from a rising edge");
+    end
+
     //==========================================================================
     // Stimulus
     //==========================================================================
@@ -788,14 +818,21 @@ module seq_bench;
         wait_cycles(cycles);
     endtask
 
-    // Release pd at an offset in ns from a rising edge, then wait for released
-    task automatic power_up(input real offset, input string label);
+    // Release pd at an offset in ns from a rising edge, then wait for released.
+    // A nonzero settle holds the first release stage unknown for most of a
+    // cycle after that edge, as a metastable stage would be, and then lets it
+    // resolve high (1) or low until the next edge (2).
+    task automatic power_up(input real offset, input string label, input int settle = 0);
         int edges;
 
         @(posedge clk);
         wait_cycles(2);
         #(PERIOD + offset);
         pd = 1'b0;
+        if (settle != 0)
+            fork
+                metastable_first_stage(settle);
+            join_none
         edges = 0;
         while (released !== 1'b1 && edges < 10) begin
             @(posedge clk);
@@ -821,6 +858,19 @@ module seq_bench;
         wait_cycles(1);
     endtask
 
+    task automatic metastable_first_stage(input int settle);
+        @(posedge clk);
+        #0.1;
+        force dut.release_stage.first_stage = 1'bx;
+        #(0.9 * PERIOD);
+        if (settle == 2) begin
+            force dut.release_stage.first_stage = 1'b0;
+            @(posedge clk);
+            #1;
+        end
+        release dut.release_stage.first_stage;
+    endtask
+
     //--------------------------------------------------------------------------
     // Cases
     //--------------------------------------------------------------------------
@@ -829,6 +879,9 @@ module seq_bench;
         real offsets [5];
         logic [10:0] held_dout;
 
+        // pd rises here and not in its declaration, which makes no event. The
+        // release stage resets on the level of pd, the core on the edge of released.
+        pd            = 1'b1;
         converting    = 1'b0;
         have_previous = 1'b0;
         previous      = 42'b0;
@@ -896,6 +949,21 @@ module seq_bench;
             power_down(5);
             power_up(offsets[i], $sformatf("release %0.2f ns from an edge", offsets[i]));
             convert(third, $sformatf("after a release %0.2f ns from an edge", offsets[i]));
+        end
+
+        // Release close to a falling edge
+        offsets = '{PERIOD / 2 - 1.0, PERIOD / 2 - 0.01, PERIOD / 2, PERIOD / 2 + 0.01, PERIOD / 2 + 1.0};
+        for (int i = 0; i < 5; i++) begin
+            power_down(5);
+            power_up(offsets[i], $sformatf("release %0.2f ns from a rising edge", offsets[i]));
+            convert(third, $sformatf("after a release %0.2f ns from a rising edge", offsets[i]));
+        end
+
+        // Release just before a rising edge with a metastable first stage
+        for (int settle = 1; settle <= 2; settle++) begin
+            power_down(5);
+            power_up(-0.01, $sformatf("metastable release %0d", settle), settle);
+            convert(third, $sformatf("after a metastable release %0d", settle));
         end
 
         $display("vectors = %0d", vectors);

@@ -1,0 +1,34 @@
+#==============================================================================
+# crossings.mk: block benches at the corner crossings
+#==============================================================================
+
+CROSSINGS         := ss_cold_typical_passives ss_hot_low_supply ff_hot_low_supply \
+                     ff_hot_wcs_passives ss_cold_bcs_passives
+CROSSING_BENCHES  := opamp_ac opamp_zero_loop vg_loop bias_start preamp_loop comp_speed \
+                     switch_resistance halving step
+CROSSING_BUILD    := build/crossings
+
+.PHONY: crossings
+
+# Outside CI: about 25 minutes of one core, most of it the step bench.
+# --samples 0 keeps the step bench's mismatch row from running 30 samples at
+# every crossing. signoff sim also exits 1 when a row is missed, so a run
+# counts as failed only when a row is not measured, or when it exits non-zero
+# with no row missed.
+crossings: build
+	@mkdir -p $(CROSSING_BUILD)
+	@failed=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    log=$(CROSSING_BUILD)/$$bench.$$corner.txt; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 \
+	      --out $(CROSSING_BUILD)/$$bench.$$corner > $$log 2>&1; \
+	    status=$$?; \
+	    grep -h -e "^$$bench $$corner:" -e "^row " $$log; \
+	    made=yes; \
+	    if grep "^row " $$log | grep -q -v -E "^row [a-z0-9_]+, (met|missed)[ :]"; then made=no; fi; \
+	    if [ $$status -ne 0 ] && ! grep -q "^row [a-z0-9_]*, missed[ :]" $$log; then made=no; fi; \
+	    if [ $$made = no ]; then echo "$$bench at $$corner: the run failed"; failed=1; fi; \
+	  done; \
+	done; \
+	exit $$failed

@@ -34,7 +34,7 @@ result and the pair ratio enters only through the averaging.
 | drivers | cells/drivers.spice | Logic supply header, isolation and gate drivers |
 | bootstrap | cells/bootstrap.spice | Bootstrapped NMOS switch and boosted share-gate level |
 | adc_core | cells/adc.spice | Top level of the analog core |
-| sequencer | rtl/*.sv | Switch sequence, code averaging, reset and clock gate |
+| sequencer | rtl/*.sv | Switch sequence, code averaging, reset, clock stop and clock gate |
 
 The switch sequence is given in doc/sequence.md, the design failures met so
 far in doc/design_notes.md and the review findings in doc/design_review.rst.
@@ -42,50 +42,82 @@ cells/drivers.spice is written by scripts/make_drivers.py, and the controls
 of the step bench (benches/step/step_controls.inc) by
 benches/step/write_controls.py from the sequencer's own trace.
 
-## 2. Results
+## 2. Layout
+
+The op-amp and the halver are drawn by one KLayout script each, which
+`make build` runs into build/gds. In the CI run of commit d2523d9 both were
+clean in the kit's DRC deck, and layout/rules.py counted no LU.b or
+wide-metal spacing violation on either. The op-amp matched its schematic in
+signoff's LVS. The halver matched in a `signoff extract` run outside CI, while the LVS check
+of signoff/halver.toml still refuses the estimated wire loads of its
+schematic. The converter's benches simulate the op-amp's extraction in
+place of its schematic. The halver is not yet put back, because its
+extraction moves the per-read constant out of its limit
+(doc/design_notes.md section 30). The table gives the areas that the same
+CI run reported.
+
+| Cell | Script | Picture | Area (um2) |
+|---|---|---|---|
+| opamp | layout/opamp.py | doc/opamp_layout.png | 6158 |
+| halver | layout/halver.py | doc/halver_layout.png | 15614 |
+
+The op-amp's input pair, sinks, cascodes and mirror are interdigitated in
+ABBA or common-centroid order with dummies and guard rings. The halver
+places the two pairs on the diagonals of a two-by-two array, with dummy
+capacitors around it and the four switch banks side by side in one channel
+between the rows, so every top plate has the same switches and route.
+
+## 3. Results
 
 The converter converts at tt within 2 LSB of the ideal codes on the seven
 inputs, and the model with the step bench's terms agrees with it within
-1 LSB. Every read now adds +1.6 uV at tt and +10.9 uV at ff_hot against
-the halved references (step bench, below 20 uV) instead of the 1.85 mV of
-the first converter, because the read capacitor joins G and mid while both are held, the last
-switch on every island is a PMOS with a correctly timed dummy, G floats
-while the auto-zero starts, and the holders carry a replica of the pair
-plates' junctions (doc/design_notes.md sections 13 to 19). At ss_cold the
-PMOS switches on vg are too weak and the read does not work. The
-bootstrapped switches that it needs are built but not placed in the network
-yet. No cell is drawn, so every transistor figure below is from the
-schematic netlists.
+1 LSB. The code of 1/3 is within 1 LSB at tt and ff_hot, and the model's DNL
+with the worst of 30 sampled pair ratios is 0.38 LSB at tt and 0.72 LSB at
+ff_hot. Power-down current is 0.58 uA at ff_hot now that the clock is
+stopped at the pin.
 
-The table gives each figure with the run that made it, on the schematic.
-"sim" is a `signoff sim signoff/adc.toml BENCH --corner CORNER` of this
-revision. The DNL figures are the Python model's.
+Four results are still outside the specification's limits. At ss_cold the
+transmission gates at 0.5 to 0.7 V are too slow, so the read and the pair
+loading fail there (doc/design_notes.md sections 21 and 23). With the drawn
+op-amp the per-read constant d is +25.5 uV at ff_hot against 20 uV
+(section 31). With mismatch, d spreads by 15 uV (section 26). Leakage into
+the held read nodes drifts d by more than its 4 uV share (section 29).
 
-| Figure | tt | ss_cold | ff_hot | Limit | Run |
+The table gives each figure from the CI run of commit d2523d9 on a clean
+clone, with the op-amp's extraction and every other cell on its schematic.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Constant per read, d plus halving offset (uV) | 1.6 | 27500 | 10.9 | within 20 | step, CI |
-| Read gains of adds and subtracts | 1.0179, 1.0177 | | 1.0192, 1.0192 | | step, scratch |
-| Halved references against Vr/2^k | 0.9839 | | 0.9819 | | step, scratch |
-| Residue gain | 1.0000 | 0.43 | 1.0000 | | step, CI |
-| Step bench time (s of one core) | 186 to 235 | | 186 | | step, CI |
-| Largest code error of the seven inputs (LSB) | 2 | | | at most 3 | convert_seven, CI |
-| Code error of 1/3 (LSB) | 1 | 59 | 1 | at most 3 | convert_third, CI |
-| Model against transistors, seven inputs (LSB) | 1 | | | at most 1 | convert_seven, CI |
-| DNL, model with the step terms (LSB) | 0.06 | 481 | 0.30 | at most 0.9 | model_dnl, CI |
-| Bootstrapped 1 um switch at 0.7 V (kOhm) | 0.91 | 1.28 | 0.82 | | switch_resistance, sim |
-| Power-down current (uA) | | | 2.09 | at most 2 | pd_current, CI |
-| Route violations, slow and fast slack (ns) | 0, 0.604, 0.252 | | | 0, at least 0 | make seq_flow |
+| Constant per read, d plus halving offset (uV) | 9.5 | 25571 | 25.5 | within 20 | step |
+| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | 54.4 | | | within 20 | step |
+| Drift of d from leakage over the hold times (uV) | 8.7 | 41.2 | 68.9 | at most 4 | hold_leakage |
+| Pair asymmetry | -1.3e-4 | -3.3e-2 | -7.5e-5 | within 3e-4 | halving |
+| Largest code error of the seven inputs (LSB) | 2 | | | at most 3 | convert_seven |
+| Code error of 1/3 (LSB) | 1 | 61 | 1 | at most 3 | convert_third |
+| Model against transistors, seven inputs (LSB) | 1 | | | at most 1 | convert_seven |
+| Model against transistors, 1/3 (LSB) | 0 | 109 | 0 | at most 1 | convert_third |
+| Wake error (LSB) | 0 | 2 | 0 | at most 2 | wake |
+| DNL, model with sampled pair ratios (LSB) | 0.38 | 474 | 0.72 | at most 0.9 | model_dnl |
+| Op-amp gain (dB) | | | 89.6 | at least 80 | opamp_ac (lowest) |
+| Read-loop phase margin (deg) | | | 70.6 | at least 60 | opamp_loop (lowest) |
+| Active power (mW) | 0.39 | | | at most 1.0 | power |
+| Power-down current (uA) | | | 0.58 | at most 2 | pd_current |
+| LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-"CI" marks the CI run of this revision on a clean clone, which took 40
-minutes and ended SIGNOFF OPEN. The figures marked scratch come from the
-step deck of this revision run outside signoff at that corner. The rows of
-the specification that this table leaves out (op-amp gain and phase
-margins, bias start-up, comparator offset, active power, wake) are met at
-every corner where they apply in that CI run, and its report
-(build/signoff/adc/report.json) holds their figures. signoff/pending lists
-every row that is not met or not built, with its reason.
+The run took 78 minutes on eight cores, against an aim of 30. The step
+bench takes 4 to 8 minutes of one core and runs 40 times (three corners,
+30 mismatch seeds and once inside each of the seven model benches), and each two-pass
+conversion takes 22 to 29 minutes of one core with the machine loaded, 17
+of them in all. A coarser time step would have saved a third of a
+conversion but moved its residues by 25 to 33 uV and changed a code
+(section 24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF
+PASS for opamp. Its report (build/signoff/adc/report.json) holds every
+figure, and signoff/pending lists every row that is not met or not built,
+with its reason. The rows left out of the table (bias start-up, comparator
+offset, preamplifier and vg phase margins, sequencer bench, reset, route
+and slack) are met at every corner where they apply.
 
-## 3. Use
+## 4. Use
 
 Two commands do all the set-up and the runs on a fresh machine.
 
@@ -97,7 +129,7 @@ Two commands do all the set-up and the runs on a fresh machine.
 `bash .ci/run` installs the packages that these need (Debian and PyPI) and
 calls `make test`.
 
-## 4. Sign-off
+## 5. Sign-off
 
 The project needs the `signoff` command, which judges every row of
 signoff/adc.limits.toml, the specification's limits, on the benches of

@@ -342,3 +342,240 @@ although the curve had no gap there. The ramp now runs 8 codes past both
 ends of the input range, as a code-density test on a converter does, and
 the same terms give 0.36 LSB with no missing code. An offset larger than
 8 codes still loses end codes, and a test keeps that case.
+
+## 23. Two causes of the failure at ss_cold
+
+Scratch runs of the step and halving decks of the last CI run, edited by
+hand, located two separate causes. None of the edits below is in the
+network, because each fixed ss_cold only by moving tt and ff_hot.
+
+The first cause is the read loop. At ss_cold a 1 um transmission gate at
+0.7 V is about 13 kOhm, and a read passes four of them in series (the read
+capacitor's bottom to G and top to mid, the holder's top to mid and its
+bottom to out). With about 1 pF in series this is a pole near 3 MHz, below
+the 14 MHz crossover, so the output first moved 80 mV the wrong way and
+rang for about 100 ns while G dipped 28 mV. Widening those gates and their
+dummies four times gave step_uv = -424 uV with a residue gain of 0.9950
+and a fit residue of 311 uV. Eight times gave -207 uV, a residue gain of
+0.99999 and a fit residue of 44 uV, but the references then read 9% short.
+
+The second cause is the setup at vcm. Every gate at 0.5 V is weak at
+ss_cold (NMOS at 0.58 V gate-source, PMOS at 0.5 V). At the end of the
+150 ns load the negative source's top plate was still 26 mV above vcm,
+and the positive partner's top plate, which only its PMOS short can pull to
+its bottom plate, stayed 3 to 5 mV above it. The halving bench gave a pair
+asymmetry of -3.3% there.
+
+- Loads and reference-bottom gates three times wider: the loads finish,
+  but the PMOS short still leaves the positive partner 3 mV high (halving
+  bench: -1.1% and then -0.75% with both widened; tt -1.24e-4).
+- A 1 um NMOS short on each pair plate, on only while short and refbottom
+  are both on (setup), together with the read gates eight times wider: the
+  partner still ended 1.8 mV high at ss_cold (step_uv -208 uV, fit residue
+  74 uV), and the wider gates moved step_uv to -52 uV at tt and -111 uV at
+  ff_hot.
+- A 6 um transmission gate from each top plate to the level of its reset
+  (vcm for CA and CB, vrefp for CC and CD), gated the same way: the pair
+  asymmetry became +4.6e-4 at ss_cold, +6.9e-4 at tt and +7.8e-4 at
+  ff_hot. Its dummies set the result: at tt, dummy widths from 0.3 to 0.7
+  of the gate moved the asymmetry from -7.2e-3 to +8.6e-3, with the best,
+  +1.35e-4, at 0.7 for both. A charge that depends on a dummy's width at
+  that rate will not hold over corners.
+
+Wider gates therefore settle but inject charges that differ between the
+pairs. The remaining route is the one of the architecture, bootstrapped
+NMOS switches at vcm, at the reference bottoms, on vgbottom and on the park,
+with boosted fixed levels on the shares and matched boosted dummies where a
+plate is left floating.
+
+## 24. A coarser time step moved the residues
+
+The transient of a full conversion spends most of its time loading the
+device matrix at a step held to 1 ns. Scratch reruns of the seven CI decks
+at tt with the largest step raised to 4 ns took 537 to 562 s of one core
+instead of about 860 s, but every residue moved by 25 to 33 uV and the
+pass A code of 2/3 changed from 680 to 681. On the step deck at tt the same
+change moved step_uv from +1.6 to +6.0 uV (4 ns) and +9.1 uV (10 ns). The
+1 ns step stays. The seven inputs now run in one round of seven ngspice
+runs instead of two rounds of four.
+
+## 25. The drawn op-amp
+
+layout/opamp.py draws the op-amp from the kit's PCells, with the input
+pair, sinks, cascodes and PMOS mirror in ABBA or common-centroid order, a
+dummy at each end of every matched row, and guard rings. Three faults were
+met on the way.
+
+- LVS drops a dummy only when its gate, drain and source are one net, so
+  dummies with their gates on a rail counted as extra devices. Each dummy's
+  gate now sits on the net of the two columns beside it, which holds it off.
+- Via pads of 0.4 um on 0.3 um tracks left notches under 0.21 um between
+  neighbouring pads (M2.b, M3.b), and the PMOS PCells' own pSD at 0.6 um
+  gaps left 0.24 um slots (pSD.b). The wires are now as wide as their pads
+  at a 0.65 um pitch, and one pSD covers each PMOS row.
+- The extraction takes 7.5 to 9.3 degrees of the read loop's phase margin
+  from the schematic without wire loads (opamp_loop: 79.8, 79.3 and 70.6
+  degrees at tt, ss_cold and ff_hot). Removing groups of extracted
+  capacitors at tt put 1.6 degrees in the device junctions, 2.7 in the
+  foldl and foldr wiring, 1.9 in mirror, topl and topr, 1.0 in boost and
+  0.8 in out1. Every corner still has more than 60 degrees.
+
+The planted fault that shrinks the Miller capacitor now changes the drawn
+capacitor as well, since the row simulates the extraction. A patched copy
+gave 48.8 degrees at tt (signoff sim of opamp_loop).
+
+## 26. The per-read constant spreads with mismatch
+
+The step deck of the last CI run at tt, rerun outside signoff with the
+kit's mismatch sections and seeds 1 to 4, gave step_uv of -16.6, +14.5,
+-8.9 and +11.4 uV against +1.6 uV without mismatch, so d spreads by about
+14 uV and its mean and 3 sigma are far above 20 uV. With only the MOS
+mismatch on, the same seeds gave -7.1, +3.5, -12.1 and +5.6 uV, and with
+only the capacitors and resistors +0.2, +1.3, +2.4 and +2.4 uV. The
+transistors therefore set the spread.
+
+Turning the mismatch off device by device (the kit's mm_ok = 0) at seed 1
+left the halver's transistors alone at +8.5 uV, the holders' at +10.4 uV,
+the op-amp's and bias's at -3.5 uV and the drivers' at +0.3 uV, so every
+block of the read adds a share of several uV. Narrowing the park switches
+from 4 to 1 um, whose channel charge is the largest left on a held plate,
+did not shrink the spread (-75, -39, -72 and -45 uV at seeds 1 to 4
+against -58 uV without mismatch) and put the park's resistance into the
+read loop, so that the read no longer settled at tt (residue gain 0.9992).
+The park stays at 4 um. The row step_constant_mismatch holds the 30-seed
+figure of CI.
+
+## 27. The running clock toggled the release stage in power-down
+
+The release flip-flops and the clock gate were clocked by the free 10 MHz
+clock and drew 1.45 uA at ff_hot in power-down, more than the review's
+estimate of 0.26 to 0.53 uA. A kit OR gate at the clk pin now holds the
+clock high while pd is high, and the release stage is clocked from its
+output. Every rising edge is still a clk edge, so the time from pd falling
+to release is unchanged, and the step bench's controls came out the same.
+The release flip-flops are kit cells, since a behavioural flip-flop resets
+only on an edge of pd and, with the clock stopped, never saw one in the
+benches. pd_current fell from 2.09 to 0.58 uA at ff_hot (signoff sim).
+
+## 28. The preamplifiers' tails leaked in power-down
+
+In power-down the preamplifiers' input gates float up to their outputs,
+which the loads hold at the supply, so only the 1 um long tail device was
+off, and each preamplifier drew 90 nA at ff_hot. A 10 um footer on pdb
+puts a second off device under the tail and cuts each to 42 nA. The
+comparator's decision time moved from 17.87 to 18.28 ns at ff_hot
+(comp_speed, signoff sim).
+
+## 29. Leakage into the read islands
+
+benches/hold_leakage.sp holds G, mid, the parked plate and inn at their
+read levels and reads each node's leakage from its source. Over the real
+hold times this drifts d by 8.7, 41.2 and 68.9 uV at tt, ss_cold and
+ff_hot (signoff sim), against the 4 uV of the budget. Gate current of the
+PMOS switches and dummies whose channels sit on the islands (about 4 pA
+per um at tt), the PMOS junctions of the replicas at ff_hot and the
+op-amp's input gates at ss_cold (45 pA into inn) set it. The step bench's
+d already contains the same drift: rerun at ff with the temperature at
+27 C, d moved by -68.4 uV between 27 and 85 C and the hold bench's drift by
+-83.4 uV. The model therefore splits the hold bench's drift out of the step
+bench's d instead of adding it. Holding about 3 pA a node needs less PMOS
+gate area on the islands and replicas that carry no gate voltage.
+
+## 30. The drawn halver
+
+layout/halver.py draws the four pair capacitors in two rows, A and C above
+D and B, so that each pair lies on a diagonal around one centroid, with
+dummy capacitors on the outer sides and the four switch banks side by side
+in one channel between the rows. Each quarter is the same drawing mirrored
+about the centre lines, so every top plate reaches its bank by the same
+route on Metal3, and no gate line crosses a top plate. It is DRC clean, LVS
+matched and clean on the project's LU.b and wide-metal counts. Three faults
+were met on the way (extractions with signoff extract, benches with
+signoff sim on scratch configurations that took the halver's layout).
+
+- With the banks on four sides of the array, g and mid ran as rings of
+  about 440 um and carried 146 fF each against the 20 fF estimate, and the
+  pair asymmetry was +5.6e-4 at ff_hot. With the banks in one channel they
+  carry 45 and 40 fF, and the asymmetry is +1.8e-5 at tt and +2.5e-4 at
+  ff_hot.
+- A top-plate track next to the devices coupled 204 aF more to its own
+  load line than to the opposite-phase twin and put about 50 uV into the
+  read step. A vss Metal2 shield between the devices and the control tracks
+  brought the difference to 0 aF.
+- The halving switch's plate strips first sat unshielded above the share
+  tracks, and the positive plates saw 437 aF more on share_b than on share,
+  a halving offset of -150 uV. A vss shield under the strips and a stub of
+  the opposite-phase share line brought it to -9 and +26 aF and -13.5 uV.
+
+The converter still simulates the halver's schematic. With the extraction
+in its place the step bench gave step_uv = -61.2 uV at tt and -41.6 uV at
+ff_hot (read step -47.7 and -48.3 uV), against 9.5 uV on the schematic,
+and the cause is not yet found. Magic also gives one transistor on each
+plate whose source and drain share a net that net's whole Metal1 area as
+its junction. With those junctions set to zero the step bench read -59.9
+and -41.0 uV, so that artefact does not cause the offset.
+
+## 31. The drawn op-amp moved d at ff_hot
+
+With the op-amp's extraction in place of its schematic, the step bench
+gave step_uv = +9.5 uV at tt (schematic +1.6 uV) and +25.5 uV at ff_hot
+(schematic +10.9 uV), both signoff sim. The halving offset stayed at
++14.3 uV at ff_hot and the read step moved from -3.6 to +10.9 uV. The cause
+is not yet found.
+
+## 32. Block benches at the corner crossings
+
+benches/crossings.toml includes signoff/adc.toml and adds five corners that
+the specification's supply (1.08 to 1.32 V) and temperature (-20 to 85 C)
+ranges allow but the three sign-off corners do not reach. `make crossings`
+runs each block's shortest bench at each of them, outside CI. The table
+gives the signoff sim runs of that target on the tree of commit d2523d9,
+with the op-amp extracted and every other cell on its schematic, and the
+step bench without its mismatch samples.
+
+| Bench | Figure (limit) | ss, -20 C, 1.08 V, typical passives | ss, 85 C, 1.08 V | ff, 85 C, 1.08 V | ff, 85 C, 1.32 V, wcs passives | ss, -20 C, 1.08 V, bcs passives |
+|---|---|---|---|---|---|---|
+| opamp_ac | gain_db (at least 80) | 103.1 | 97.3 | 88.2 | 90.0 | 102.4 |
+| opamp_zero_loop | pm_deg (at least 60) | 78.4 | 83.8 | 81.8 | 99.4 | 74.7 |
+| vg_loop | pm_deg (at least 60) | 80.8 | 82.4 | 83.2 | 83.4 | 80.6 |
+| vg_loop | vg_v | 0.718 | 0.731 | 0.667 | 0.648 | 0.734 |
+| bias_start | settle_ns (at most 500) | 109 | 104 | 88 | 56 | 105 |
+| bias_start | vg_settle_ns | 393 | 454 | 318 | 805 | 353 |
+| preamp_loop | pm_deg (at least 60) | 70.9 | 112.8 | 133.5 | 124.9 | 71.5 |
+| comp_speed | decision_ns, wrong decisions | 18.0, 0 | 22.9, 0 | 19.7, 0 | 17.6, 0 | 18.1, 0 |
+| switch_resistance | 1 um gate, bootstrap at 0.7 V (kOhm) | 13.1, 1.30 | 9.92, 1.37 | 4.54, 1.13 | 2.58, 0.81 | 13.1, 1.32 |
+| halving | pair_asymmetry (within 3e-4) | -2.3e-2 missed | -4.8e-4 missed | +8.0e-5 | -6.4e-5 | -1.6e-2 missed |
+| halving | halving_error (at most 1e-4) | 4.7e-5 | 4.1e-6 | 4.0e-5 | 1.8e-5 | 2.1e-5 |
+| step | step_uv (within 20 uV) | 14912 missed | -451 missed | +30.5 missed | -14.4 | 3999 missed |
+| step | gain_res, fit_rms_uv | 0.564, 6380 | 0.990, 1018 | 1.0000, 5.3 | 1.0002, 1.8 | 0.767, 6281 |
+| step | ref_gain_negative / ref_gain - 1 | +1.8e-3 | +7.5e-3 | -5.4e-3 | -6.8e-3 | +2.2e-3 |
+
+The op-amp, bias, vg buffer and comparator meet every row at every
+crossing. The read network fails at the three slow crossings for the cause
+of section 23. Two more faults came out of the step bench and stand
+unmended.
+
+- vg leaves the midpoint of vcm and vrefp. The vg buffer follows a PMOS
+  diode reference that knows nothing of the references, so vg spans 0.648
+  to 0.734 V over the crossings and the pairs' top-plate strays no longer
+  cancel. The step bench's pair ratio is 5.4e-3 and 6.8e-3 off at the two
+  fast crossings (the halving bench drives vg from an ideal 0.7 V and
+  cannot show it), and a scratch model run with the step terms of the fast
+  crossing with wcs passives gave a DNL of 1.47 LSB with one missing code,
+  against 0.50 LSB without the asymmetry. The asymmetry changes by 1.5 to
+  1.9e-4 per mV of vg, so vg must follow the midpoint to about 2 mV. A
+  resistive divider from vrefp to vcm with a slow servo of the buffer's
+  reference is the proposed fix, not yet simulated.
+- The park gates' body effect moves d with the supply. XP4P and XP5P have
+  their n-well on vdd, so their threshold, and the charge that their
+  dummies must take back, follows vdd - vg. d rose from +10.9 uV at ff_hot
+  to +25.6 uV at 1.08 V. In scratch runs with the park gates and dummies in
+  an n-well on vg, d no longer moved with the supply, and with the gates at
+  L = 0.145 um step_uv was -5.5, +21.3, +18.8 and -14.6 uV at tt, ff_hot,
+  the fast crossing at 1.08 V and the one with wcs passives. This is not yet
+  in the network.
+
+Of the 15.1 uV that the drawn op-amp added to d at ff_hot (section 31),
+scratch runs put 3.5 uV in the extracted wiring capacitors. The couplings of
+inn and the dummies at the ends of the foldl rows are not the cause, and the
+rest is not located.
