@@ -136,16 +136,4 @@ XHBDP  top_b        share_pos        top_b        vdd sg13_lv_pmos w=2u l=0.13u
 XHCDP  top_c        share_neg        top_c        vdd sg13_lv_pmos w=2u l=0.13u
 XHDDP  top_d        share_neg        top_d        vdd sg13_lv_pmos w=2u l=0.13u
 
-*------------------------------------------------------------------------------
-* Estimated wire loads
-*------------------------------------------------------------------------------
-* 5 fF on each top plate and 10 fF on each bottom plate, from common-centroid routing
-CWTA top_a    vss 5f
-CWTB top_b    vss 5f
-CWTC top_c    vss 5f
-CWTD top_d    vss 5f
-CWBA bottom_a vss 10f
-CWBB bottom_b vss 10f
-CWBC bottom_c vss 10f
-CWBD bottom_d vss 10f
 .ends halver

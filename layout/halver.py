@@ -72,7 +72,6 @@ FRAME_END     = 0.5
 DUMMY         = (44.7, 48.7)
 DUMMY_END     = 2.4
 RUN_TRACK     = 51.3
-RING_TRACK    = 52.2
 RING_PITCH    = 1.2
 PLATE_TRACK   = 58.2
 PITCH         = 0.6
@@ -83,6 +82,7 @@ SHIELD        = 0.6
 CHANNEL       = 72.4
 RING_END      = 44.8
 LINK          = 45.3
+LINK_GAP      = 2.4
 VSS_LINK      = 44.5
 HALF_OFFSET   = 1.2
 COLUMN        = 2.9
@@ -90,7 +90,17 @@ COLUMN_SHIELD = 4.9
 STUB          = 2.0
 STUB_END      = 8.6
 
-INNER_RING = ["vrefp", "g", "vcm", "mid", "vg"]
+# Tracks of the read nets along the channel, farthest from the devices first.
+# G takes the outer edge with one neighbour 1.2 um away, because every fF on
+# G moved d by about -0.7 uV at tt.
+# net      track
+INNER_RING = {
+    "g":      52.2,
+    "vrefp":  53.7,
+    "vcm":    54.6,
+    "mid":    55.8,
+    "vg":     57.0,
+}
 OUTER_RING = ["share_pos_b", "share_neg_b", "share_pos", "share_neg", "vss", "vdd"]
 
 LAYER = {
@@ -230,7 +240,7 @@ def bank(pen, letter, right):
     left = right - width
     top, control, outer = levels(letter)
     track = {"top": PLATE_TRACK, "bottom": PLATE_TRACK - PITCH}
-    track.update({net: RING_TRACK + RING_PITCH * at for at, net in enumerate(INNER_RING)})
+    track.update(INNER_RING)
     rename = {"load_source": load_source, "bottom_source": bottom_source}
 
     # devices, strips and gates
@@ -419,13 +429,21 @@ def quarter(pen, letter):
 def tracks(pen):
     """One row of tracks across both banks, and links to the other row."""
     _, _, outer = levels("a")
-    radius = {net: RING_TRACK + RING_PITCH * at for at, net in enumerate(INNER_RING)}
+    radius = dict(INNER_RING)
     radius.update(outer)
     native = pen.moved(pya.DCplxTrans(1, 0, True, 0, CHANNEL))
 
-    # the track nearest the centre line takes the innermost link
-    for at, net in enumerate(sorted(radius, key=radius.get, reverse=True)):
-        x = -LINK - PITCH * at
+    # The track nearest the centre line takes the innermost link. The links
+    # of the read nets keep RING_PITCH and stand LINK_GAP from the gate
+    # lines' links: at 0.6 um share_pos_b coupled 1.3 fF into vg, whose kick
+    # at the end of each auto-zero stayed on Cos.
+    x, previous = -LINK, None
+    for net in sorted(radius, key=radius.get, reverse=True):
+        if previous in OUTER_RING:
+            x -= PITCH if net in OUTER_RING else LINK_GAP
+        elif previous is not None:
+            x -= RING_PITCH
+        previous = net
         native.line("metal2", x, radius[net], RING_END, radius[net])
         native.line("metal2", x, radius[net], x, 2 * CHANNEL - radius[net])
     return radius

@@ -17,7 +17,7 @@ from model.converter import IDEAL, code_of, ramp_linearity
 from model.spice import ROOT, SimulationError, command, corner_deck, deck_body, run
 from model.step import run_step_bench
 
-CAPACITOR = re.compile(r"^\s*(X\S+)\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", re.IGNORECASE)
+CAPACITOR = re.compile(r"^\s*X\S+\s+(\S+)\s+\S+\s+cap_cmim\s+(.*)$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)u\b", re.IGNORECASE)
 THRESHOLD = 0.2e-3
 RATIO_SAMPLES = 30
@@ -33,7 +33,10 @@ STEP_FIGURES = ["step_uv", "ref_gain_first", "first_read_a_mv", "first_read_b_mv
 #------------------------------------------------------------------------------
 
 def capacitor_areas(netlist_text, subcircuit):
-    """Area in um2 of every cap_cmim instance of one subcircuit."""
+    """Area in um2 of the cap_cmim instances of one subcircuit, by top-plate net.
+
+    Extraction renames the instances, so a capacitor is known by its top plate.
+    """
     areas = {}
     inside = False
     for line in netlist_text.splitlines():
@@ -48,7 +51,8 @@ def capacitor_areas(netlist_text, subcircuit):
                 sizes = dict((key.lower(), float(value)) for key, value in SIZE.findall(match.group(2)))
                 if set(sizes) != {"w", "l"}:
                     raise SimulationError(f"capacitor without w and l: {line.strip()}")
-                areas[match.group(1).upper()] = sizes["w"] * sizes["l"]
+                top = match.group(1).lower()
+                areas[top] = areas.get(top, 0.0) + sizes["w"] * sizes["l"]
     return areas
 
 
@@ -127,8 +131,8 @@ def corner_parameters(directory):
         raise SimulationError("hold leakage drift not finite")
 
     parameters = replace(IDEAL,
-                         epsilon=pair_epsilon(areas, "XCA", "XCB"),
-                         epsilon_negative=pair_epsilon(areas, "XCC", "XCD"),
+                         epsilon=pair_epsilon(areas, "top_a", "top_b"),
+                         epsilon_negative=pair_epsilon(areas, "top_c", "top_d"),
                          pair_asymmetry=step["ref_gain_negative"] / step["ref_gain"] - 1,
                          ref_gain=step["ref_gain"],
                          gain_pos=step["gain_pos"],

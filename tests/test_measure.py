@@ -9,12 +9,13 @@ from model.spice import SimulationError, read_figures, run
 
 NETLIST = """
 .subckt halver a b
-XCA ta ba cap_cmim w=10u l=10u
-XCB tb bb cap_cmim w=10u l=9u
+XCA top_a bottom_a cap_cmim w=10u l=10u
+XCB top_b bottom_b cap_cmim w=10u l=9u
+X12 top_b bottom_b cap_cmim w=1u l=2u
 XMN a g b vss sg13_lv_nmos w=1u l=0.13u
 .ends halver
 .subckt holders a b
-XCA t b cap_cmim w=50u l=50u
+XCA top_a b cap_cmim w=50u l=50u
 .ends holders
 """
 
@@ -34,20 +35,20 @@ def test_garbled_figure_fails():
         read_figures("gain_db = 8.0.1\n", ["gain_db"])
 
 
-def test_areas_of_one_subcircuit_only():
+def test_areas_of_one_subcircuit_only_by_top_plate():
     areas = capacitor_areas(NETLIST, "halver")
-    assert areas == {"XCA": 100.0, "XCB": 90.0}
+    assert areas == {"top_a": 100.0, "top_b": 92.0}
 
 
 def test_epsilon_sign_follows_order():
-    areas = {"XCA": 110.0, "XCB": 90.0}
-    assert pair_epsilon(areas, "XCA", "XCB") == pytest.approx(0.1)
-    assert pair_epsilon(areas, "XCB", "XCA") == pytest.approx(-0.1)
+    areas = {"top_a": 110.0, "top_b": 90.0}
+    assert pair_epsilon(areas, "top_a", "top_b") == pytest.approx(0.1)
+    assert pair_epsilon(areas, "top_b", "top_a") == pytest.approx(-0.1)
 
 
 def test_missing_capacitor_fails():
     with pytest.raises(SimulationError):
-        pair_epsilon({"XCA": 1.0}, "XCA", "XCB")
+        pair_epsilon({"top_a": 1.0}, "top_a", "top_b")
 
 
 def test_capacitor_without_size_fails():

@@ -247,10 +247,10 @@ def test_offset_past_the_overdrive_loses_end_codes():
 
 HALVER = """
 .subckt halver a b
-XCA ta ba cap_cmim w=36.5u l=36.5u
-XCB tb bb cap_cmim w=36.5u l=36.5u
-XCC tc bc cap_cmim w=36.5u l=36.5u
-XCD td bd cap_cmim w=36.5u l=36.5u
+XCA top_a bottom_a cap_cmim w=36.5u l=36.5u
+XCB top_b bottom_b cap_cmim w=36.5u l=36.5u
+XCC top_c bottom_c cap_cmim w=36.5u l=36.5u
+X40 top_d bottom_d cap_cmim w=36.5u l=36.5u
 .ends halver
 """
 

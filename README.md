@@ -45,16 +45,11 @@ benches/step/write_controls.py from the sequencer's own trace.
 ## 2. Layout
 
 The op-amp and the halver are drawn by one KLayout script each, which
-`make build` runs into build/gds. In the CI run of commit d2523d9 both were
-clean in the kit's DRC deck, and layout/rules.py counted no LU.b or
-wide-metal spacing violation on either. The op-amp matched its schematic in
-signoff's LVS. The halver matched in a `signoff extract` run outside CI, while the LVS check
-of signoff/halver.toml still refuses the estimated wire loads of its
-schematic. The converter's benches simulate the op-amp's extraction in
-place of its schematic. The halver is not yet put back, because its
-extraction moves the per-read constant out of its limit
-(doc/design_notes.md section 30). The table gives the areas that the same
-CI run reported.
+`make build` runs into build/gds. Both are clean in the kit's DRC deck and
+match their schematics in signoff's LVS, and layout/rules.py counts no LU.b
+or wide-metal spacing violation on either. The converter's benches simulate
+both extractions in place of the schematics. The table gives the areas of
+the CI run named in section 3.
 
 | Cell | Script | Picture | Area (um2) |
 |---|---|---|---|

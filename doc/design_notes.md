@@ -507,13 +507,10 @@ signoff sim on scratch configurations that took the halver's layout).
   a halving offset of -150 uV. A vss shield under the strips and a stub of
   the opposite-phase share line brought it to -9 and +26 aF and -13.5 uV.
 
-The converter still simulates the halver's schematic. With the extraction
-in its place the step bench gave step_uv = -61.2 uV at tt and -41.6 uV at
-ff_hot (read step -47.7 and -48.3 uV), against 9.5 uV on the schematic,
-and the cause is not yet found. Magic also gives one transistor on each
-plate whose source and drain share a net that net's whole Metal1 area as
-its junction. With those junctions set to zero the step bench read -59.9
-and -41.0 uV, so that artefact does not cause the offset.
+Magic also gives one transistor on each plate whose source and drain share
+a net that net's whole Metal1 area as its junction. With those junctions
+set to zero the step bench moved by about 1 uV, so that artefact does not
+set d.
 
 ## 31. The drawn op-amp moved d at ff_hot
 
@@ -579,3 +576,82 @@ Of the 15.1 uV that the drawn op-amp added to d at ff_hot (section 31),
 scratch runs put 3.5 uV in the extracted wiring capacitors. The couplings of
 inn and the dummies at the ends of the foldl rows are not the cause, and the
 rest is not located.
+
+## 33. The drawn halver moved d at tt
+
+With the halver's extraction in place of its schematic, the step bench gave
+step_uv = -61.2 uV at tt (read step -47.7 uV, signoff sim), against 9.5 uV
+on the schematic. The deck of that run was rerun in plain ngspice with
+groups of extracted capacitors removed or moved to vss, and model.step read
+each run. The table gives the runs at tt.
+
+| Extracted capacitors | step_uv (uV) | read step (uV) |
+|---|---|---|
+| All | -61.2 | -47.7 |
+| None | +3.4 | +10.0 |
+| None on G | -29.4 | -15.8 |
+| Half of each on G | -48.7 | -35.2 |
+| None on mid | -66.0 | -48.0 |
+| G's and mid's couplings to the references moved to vss | -62.0 | -48.4 |
+| None between vg and a control line | -26.9 | -13.2 |
+| None between vg and share_pos_b | -27.7 | -14.0 |
+| None on G and none between vg and share_pos_b | +2.6 | +16.4 |
+
+Two causes came out. The vertical links that join the two rows of tracks
+sat 0.6 um apart, and share_pos_b's ran beside vg's for about 31 um, which
+coupled 1.3 fF into vg. share_pos_b moves at the edge that ends each
+auto-zero, so its kick on vg was held on Cos. The read nets' links now stand
+2.4 um from the gate lines' links and 1.2 um from each other, which leaves
+0.17 fF, and the step bench gave -28.3 uV at tt (signoff sim). The other cause is G's own
+capacitance, about -0.7 uV per fF at tt. In the run with 45 fF on G, Cos
+ended each auto-zero 22 uV away from the run without it, a shift that arose
+within a nanosecond of the edge where mid_reset, zero_inn and zero_loop all
+open.
+
+Three attempts on the remaining figure at tt followed, each a step bench at
+tt and, where it helped, at ff_hot.
+
+1. Moving G's track to the edge of the ring, with one neighbour 1.2 um
+   away, took G from 38 to 35.5 fF, since the vss frame above the edge took
+   most of what vcm gave up. step_uv was -26.4 uV at tt and -11.4 uV at
+   ff_hot (signoff sim). This is the layout now drawn.
+2. Opening zero_inn, or zero_inn, zero_loop and comp_zero, half a cycle
+   before mid_reset, so that Cos is cut before G's wide reset gate opens,
+   gave -100.7 and -194.7 uV at tt with a fit residue of 37 uV, because the
+   auto-zero no longer settles in the 100 ns left to it (plain ngspice on
+   the deck's controls).
+3. A wider G reset gate XZCP, whose charge acts on the same edge, gave
+   -22.0 uV at 8 um and -24.1 uV at 10 um at tt, and -2.3 and -4.6 uV at
+   ff_hot (plain ngspice), so it cannot bring tt inside 20 uV, and it was
+   not kept.
+
+step_constant therefore stays unmet at tt with -26.4 uV. The next step is
+to open zero_inn before mid_reset without shortening the auto-zero.
+
+## 34. Attempts on the hold leakage
+
+The hold bench of a signoff sim run at ff_hot, with the halver's extraction,
+gave 73.6 uV of drift, with 109 pA into G, 109 pA into mid and 153 pA into
+the parked plate. Its deck was rerun in plain ngspice with devices removed
+to find the sources. Without the junction replicas on the holders' top
+plates, mid fell to 4.5 pA and the parked plate to 16 pA, so the PMOS
+replicas, whose wells sit on vdd, set those two. Without the halver's eight
+read gates on G, G fell to 22 pA. Three attempts followed, each on the same
+deck at ff_hot.
+
+1. The replicas' PMOS wells moved from vdd to vg gave 39.9 uV, with -40.7 pA
+   on mid and +43.8 pA on the parked plate, because the NMOS replicas'
+   junctions then set the sign. At zero bias the PMOS replicas would also
+   add about a quarter more capacitance, which the read gain has not been
+   checked for.
+2. Every PMOS on the islands with its well on vg gave 51.8 uV. The switches
+   whose other side reaches vrefp then forward-bias their drains, and mid
+   drew -254 pA.
+3. The read gates on G drawn at 0.5 um in place of 1 um gave 72.2 uV with
+   102 pA into G, so their junction area does not set G's current. With the
+   replica wells on vg as well, the drift was 38.5 uV.
+
+None meets the 4 uV of the budget, and none is in the network. Holding each
+node near 3 pA needs replicas that leak in balance, such as a PMOS and an
+NMOS junction sized for equal current, and a read gate on G whose current
+at ff_hot is found first.
