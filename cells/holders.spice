@@ -108,15 +108,16 @@ XSVN   shift_top    shift_charge     vbcm         vss sg13_lv_nmos w=1u l=0.13u
 * each replica device sit on the plate). The pairs lose 1.6% of R to those
 * junctions when their bottom plates move from the references to vg, and the
 * replica raises the read gain by the same share with the same junctions at
-* every corner. The MIM is 3.3 um square, not 2.5 um, to take up the last
-* 0.35% of read gain, and tracks the pair capacitors over the corners.
+* every corner. The MIM is 6.6 um square, not 3.3 um, because the drawn
+* halver's wiring on mid and on the top plates took a further 2.3% of read
+* gain. It tracks the pair capacitors over the corners.
 XD1N1  top_1        vss              top_1        vss sg13_lv_nmos w=1u l=0.13u
 XD1N2  top_1        vss              top_1        vss sg13_lv_nmos w=1u l=0.13u
 XD1N3  top_1        vss              top_1        vss sg13_lv_nmos w=1u l=0.13u
 XD1P1  top_1        vdd              top_1        vdd sg13_lv_pmos w=1u l=0.13u
 XD1P2  top_1        vdd              top_1        vdd sg13_lv_pmos w=1u l=0.13u
 XD1P3  top_1        vdd              top_1        vdd sg13_lv_pmos w=1u l=0.13u
-XD1C   top_1        vss              cap_cmim     w=3.3u l=3.3u
+XD1C   top_1        vss              cap_cmim     w=6.6u l=6.6u
 XD1NR  top_1        vss              top_1        vss sg13_lv_nmos w=3.5u l=0.13u
 XD1PR  top_1        vdd              top_1        vdd sg13_lv_pmos w=11.5u l=0.13u
 XD4N1  top_4        vss              top_4        vss sg13_lv_nmos w=1u l=0.13u
@@ -125,7 +126,7 @@ XD4N3  top_4        vss              top_4        vss sg13_lv_nmos w=1u l=0.13u
 XD4P1  top_4        vdd              top_4        vdd sg13_lv_pmos w=1u l=0.13u
 XD4P2  top_4        vdd              top_4        vdd sg13_lv_pmos w=1u l=0.13u
 XD4P3  top_4        vdd              top_4        vdd sg13_lv_pmos w=1u l=0.13u
-XD4C   top_4        vss              cap_cmim     w=3.3u l=3.3u
+XD4C   top_4        vss              cap_cmim     w=6.6u l=6.6u
 XD4NR  top_4        vss              top_4        vss sg13_lv_nmos w=3.5u l=0.13u
 XD4PR  top_4        vdd              top_4        vdd sg13_lv_pmos w=11.5u l=0.13u
 XD5N1  top_5        vss              top_5        vss sg13_lv_nmos w=1u l=0.13u
@@ -134,7 +135,7 @@ XD5N3  top_5        vss              top_5        vss sg13_lv_nmos w=1u l=0.13u
 XD5P1  top_5        vdd              top_5        vdd sg13_lv_pmos w=1u l=0.13u
 XD5P2  top_5        vdd              top_5        vdd sg13_lv_pmos w=1u l=0.13u
 XD5P3  top_5        vdd              top_5        vdd sg13_lv_pmos w=1u l=0.13u
-XD5C   top_5        vss              cap_cmim     w=3.3u l=3.3u
+XD5C   top_5        vss              cap_cmim     w=6.6u l=6.6u
 XD5NR  top_5        vss              top_5        vss sg13_lv_nmos w=3.5u l=0.13u
 XD5PR  top_5        vdd              top_5        vdd sg13_lv_pmos w=11.5u l=0.13u
 

@@ -625,8 +625,9 @@ tt and, where it helped, at ff_hot.
    ff_hot (plain ngspice), so it cannot bring tt inside 20 uV, and it was
    not kept.
 
-step_constant therefore stays unmet at tt with -26.4 uV. The next step is
-to open zero_inn before mid_reset without shortening the auto-zero.
+step_constant therefore stayed unmet at tt with -26.4 uV, and section 35
+moved it further. The next step is to open zero_inn before mid_reset
+without shortening the auto-zero.
 
 ## 34. Attempts on the hold leakage
 
@@ -655,3 +656,27 @@ None meets the 4 uV of the budget, and none is in the network. Holding each
 node near 3 pA needs replicas that leak in balance, such as a PMOS and an
 NMOS junction sized for equal current, and a read gate on G whose current
 at ff_hot is found first.
+
+## 35. The drawn halver's wiring took 2.3% of the read gain
+
+With the halver's extraction, the conversions at tt came out 2.3% large
+(convert_seven 23 LSB and convert_third 8 LSB at tt, 9 LSB at ff_hot,
+signoff sim), and the model, which agreed within 1 LSB, showed why. The
+step bench gave ref_gain = 0.975 and gain_pos = 1.003, whose product is
+0.978. On the schematic the holders' replica MIM had raised the read gain
+to about 1.018 to meet halved references 1.6 to 2.4% short (section 19),
+but the extracted mid carries 40 fF of wiring, which took 1.6% of the read
+gain, and the top plates' wiring shortened the references by a further
+0.9%. The replica MIM on each holder's top plate was grown from 3.3 to
+6.6 um square. The step bench (plain ngspice on the deck of a signoff sim
+run) gave the figures in the table.
+
+| Replica MIM | gain_pos at tt | gain_pos x ref_gain at tt | step_uv at tt (uV) | step_uv at ff_hot (uV) |
+|---|---|---|---|---|
+| 3.3 um | 1.0026 | 0.978 | -26.4 | -11.4 |
+| 6.0 um | 1.0210 | 0.996 | -37.6 | |
+| 6.6 um | 1.0265 | 1.001 | -40.4 | -29.8 |
+
+The 6.6 um replica is in the network. It brings the conversion's gain back
+to within 0.1%, but the larger stray on the holders' top plates moves d by
+-14 uV at tt and -18 uV at ff_hot, so step_constant is now unmet at both.
