@@ -54,7 +54,7 @@ the CI run named in section 3.
 | Cell | Script | Picture | Area (um2) |
 |---|---|---|---|
 | opamp | layout/opamp.py | doc/opamp_layout.png | 6158 |
-| halver | layout/halver.py | doc/halver_layout.png | 15614 |
+| halver | layout/halver.py | doc/halver_layout.png | 16256 |
 
 The op-amp's input pair, sinks, cascodes and mirror are interdigitated in
 ABBA or common-centroid order with dummies and guard rings. The halver
@@ -64,49 +64,56 @@ between the rows, so every top plate has the same switches and route.
 
 ## 3. Results
 
-The converter converts at tt within 2 LSB of the ideal codes on the seven
-inputs, and the model with the step bench's terms agrees with it within
-1 LSB. The code of 1/3 is within 1 LSB at tt and ff_hot, and the model's DNL
-with the worst of 30 sampled pair ratios is 0.38 LSB at tt and 0.72 LSB at
-ff_hot. Power-down current is 0.58 uA at ff_hot now that the clock is
-stopped at the pin.
+The converter converts at tt within 1 LSB of the ideal codes on the seven
+inputs, with the op-amp and the halver simulated from their extractions,
+and the model with the step bench's terms agrees with it within 1 LSB. The
+code of 1/3 is within 1 LSB at tt and ff_hot, and the model's DNL with the
+worst of 30 sampled pair ratios is 0.64 LSB at tt and 0.41 LSB at ff_hot.
+Power-down current is 0.58 uA at ff_hot.
 
-Four results are still outside the specification's limits. At ss_cold the
+Five results are still outside the specification's limits. At ss_cold the
 transmission gates at 0.5 to 0.7 V are too slow, so the read and the pair
-loading fail there (doc/design_notes.md sections 21 and 23). With the drawn
-op-amp the per-read constant d is +25.5 uV at ff_hot against 20 uV
-(section 31). With mismatch, d spreads by 15 uV (section 26). Leakage into
-the held read nodes drifts d by more than its 4 uV share (section 29).
+loading fail there (doc/design_notes.md sections 21 and 23). The drawn
+halver's wiring on G and the larger replica that restores the read gain put
+the per-read constant d at -40.4 uV at tt and -29.8 uV at ff_hot, against
+20 uV (sections 33 and 35). With mismatch, d spreads by 15 uV about that
+mean (section 26). Leakage into the held read nodes drifts d by more than
+its 4 uV share (sections 29 and 34).
 
-The table gives each figure from the CI run of commit d2523d9 on a clean
-clone, with the op-amp's extraction and every other cell on its schematic.
+The table gives each figure from the CI run of commit ed9d0fd on a clean
+clone, with the extractions of the op-amp and the halver and every other
+cell on its schematic.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Constant per read, d plus halving offset (uV) | 9.5 | 25571 | 25.5 | within 20 | step |
-| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | 54.4 | | | within 20 | step |
-| Drift of d from leakage over the hold times (uV) | 8.7 | 41.2 | 68.9 | at most 4 | hold_leakage |
-| Pair asymmetry | -1.3e-4 | -3.3e-2 | -7.5e-5 | within 3e-4 | halving |
-| Largest code error of the seven inputs (LSB) | 2 | | | at most 3 | convert_seven |
-| Code error of 1/3 (LSB) | 1 | 61 | 1 | at most 3 | convert_third |
+| Constant per read, d plus halving offset (uV) | -40.4 | 24319 | -29.8 | within 20 | step |
+| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | -86.4 | | | within 20 | step |
+| Drift of d from leakage over the hold times (uV) | 7.4 | 41.8 | 73.6 | at most 4 | hold_leakage |
+| Pair asymmetry | +2.2e-5 | -9.4e-2 | +2.6e-4 | within 3e-4 | halving |
+| Share of a halving left after 45 ns | 1.3e-5 | 1.1e-4 | 5.1e-6 | at most 1e-4 | halving |
+| Largest code error of the seven inputs (LSB) | 1 | | | at most 3 | convert_seven |
+| Code error of 1/3 (LSB) | 1 | 61 | 0 | at most 3 | convert_third |
 | Model against transistors, seven inputs (LSB) | 1 | | | at most 1 | convert_seven |
-| Model against transistors, 1/3 (LSB) | 0 | 109 | 0 | at most 1 | convert_third |
+| Model against transistors, 1/3 (LSB) | 0 | 109 | 1 | at most 1 | convert_third |
 | Wake error (LSB) | 0 | 2 | 0 | at most 2 | wake |
-| DNL, model with sampled pair ratios (LSB) | 0.38 | 474 | 0.72 | at most 0.9 | model_dnl |
-| Op-amp gain (dB) | | | 89.6 | at least 80 | opamp_ac (lowest) |
-| Read-loop phase margin (deg) | | | 70.6 | at least 60 | opamp_loop (lowest) |
+| DNL, model with sampled pair ratios (LSB) | 0.64 | 549 | 0.41 | at most 0.9 | model_dnl |
+| Op-amp gain (dB) | 102.0 | 103.7 | 89.6 | at least 80 | opamp_ac |
+| Read-loop phase margin (deg) | 79.8 | 79.2 | 70.6 | at least 60 | opamp_loop |
 | Active power (mW) | 0.39 | | | at most 1.0 | power |
 | Power-down current (uA) | | | 0.58 | at most 2 | pd_current |
 | LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-The run took 78 minutes on eight cores, against an aim of 30. The step
-bench takes 4 to 8 minutes of one core and runs 40 times (three corners,
-30 mismatch seeds and once inside each of the seven model benches), and each two-pass
-conversion takes 22 to 29 minutes of one core with the machine loaded, 17
-of them in all. A coarser time step would have saved a third of a
-conversion but moved its residues by 25 to 33 uV and changed a code
+The run took 84 minutes on eight cores, against an aim of 30. The step
+bench takes 4 to 14 minutes of one core and runs 40 times (three corners,
+30 mismatch seeds and once inside each of the seven model benches), and each
+two-pass conversion takes 20 to 31 minutes of one core with the machine
+loaded, 17 of them in all. A coarser time step would have saved a third of
+a conversion but moved its residues by 25 to 33 uV and changed a code
 (section 24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF
-PASS for opamp. Its report (build/signoff/adc/report.json) holds every
+PASS for opamp. The planted layout fault, CB drawn 0.2 um short, moves the
+pair asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
+signoff judges the whole row, which already fails at ss_cold, so CI cannot
+catch it yet. The run's report (build/signoff/adc/report.json) holds every
 figure, and signoff/pending lists every row that is not met or not built,
 with its reason. The rows left out of the table (bias start-up, comparator
 offset, preamplifier and vg phase margins, sequencer bench, reset, route

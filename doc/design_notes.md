@@ -602,11 +602,11 @@ sat 0.6 um apart, and share_pos_b's ran beside vg's for about 31 um, which
 coupled 1.3 fF into vg. share_pos_b moves at the edge that ends each
 auto-zero, so its kick on vg was held on Cos. The read nets' links now stand
 2.4 um from the gate lines' links and 1.2 um from each other, which leaves
-0.17 fF, and the step bench gave -28.3 uV at tt (signoff sim). The other cause is G's own
-capacitance, about -0.7 uV per fF at tt. In the run with 45 fF on G, Cos
-ended each auto-zero 22 uV away from the run without it, a shift that arose
-within a nanosecond of the edge where mid_reset, zero_inn and zero_loop all
-open.
+0.17 fF, and the step bench gave -28.3 uV at tt (signoff sim). The other
+cause is G's own capacitance, about -0.7 uV per fF at tt. In the run with
+45 fF on G, Cos ended each auto-zero 22 uV away from the run without it, a
+shift that arose within a nanosecond of the edge where mid_reset, zero_inn
+and zero_loop all open.
 
 Three attempts on the remaining figure at tt followed, each a step bench at
 tt and, where it helped, at ff_hot.
@@ -665,9 +665,10 @@ signoff sim), and the model, which agreed within 1 LSB, showed why. The
 step bench gave ref_gain = 0.975 and gain_pos = 1.003, whose product is
 0.978. On the schematic the holders' replica MIM had raised the read gain
 to about 1.018 to meet halved references 1.6 to 2.4% short (section 19),
-but the extracted mid carries 40 fF of wiring, which took 1.6% of the read
-gain, and the top plates' wiring shortened the references by a further
-0.9%. The replica MIM on each holder's top plate was grown from 3.3 to
+but the extracted mid carries 34 fF of wiring, which took 1.6% of the read
+gain, and the wiring on the top plates shortened the references by a
+further 1.0% (ref_gain 0.985 in the run without extracted capacitors of
+section 33). The replica MIM on each holder's top plate was grown from 3.3 to
 6.6 um square. The step bench (plain ngspice on the deck of a signoff sim
 run) gave the figures in the table.
 
@@ -680,3 +681,5 @@ run) gave the figures in the table.
 The 6.6 um replica is in the network. It brings the conversion's gain back
 to within 0.1%, but the larger stray on the holders' top plates moves d by
 -14 uV at tt and -18 uV at ff_hot, so step_constant is now unmet at both.
+The CI run of commit ed9d0fd gave the same -40.4 and -29.8 uV, with
+convert_seven within 1 LSB and convert_third within 1 LSB at tt and ff_hot.
