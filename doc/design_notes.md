@@ -626,8 +626,12 @@ tt and, where it helped, at ff_hot.
    not kept.
 
 step_constant therefore stayed unmet at tt with -26.4 uV, and section 35
-moved it further. The next step is to open zero_inn before mid_reset
-without shortening the auto-zero.
+moved it further. Two more runs with the 6.6 um replica of section 35, at
+tt on the deck's controls in plain ngspice, show how sharply d follows that
+edge: mid_reset opened half a cycle later gave -84.9 uV, and half a cycle
+earlier, while zero_inn still holds inn, gave +414 uV with a fit residue of
+30 uV. The next step is to open zero_inn before mid_reset without
+shortening the auto-zero.
 
 ## 34. Attempts on the hold leakage
 
@@ -683,3 +687,20 @@ to within 0.1%, but the larger stray on the holders' top plates moves d by
 -14 uV at tt and -18 uV at ff_hot, so step_constant is now unmet at both.
 The CI run of commit ed9d0fd gave the same -40.4 and -29.8 uV, with
 convert_seven within 1 LSB and convert_third within 1 LSB at tt and ff_hot.
+
+## 36. The model lost the pair capacitors in the extraction
+
+The first conversions with the halver's extraction stopped with "pair
+capacitors XCA and XCB not found", because Magic renames every instance.
+model/bench.py now finds each pair capacitor by its top-plate net and adds
+the areas of all instances on that net, and the pair capacitor fault
+patches the layout as well as the schematic, so that the extraction carries
+it.
+
+In the convert_seven run of the CI run of commit c9fb07f at tt, the
+residue at the op-amp output for the input at half scale halves from
+-99.97 mV at bit 2 to -0.55 mV at bit 10 of pass A and ends at -0.03 mV
+after pass B, and the pass codes are 512 and 510 (waves.txt of that run).
+Pass A's residue settles about 0.5 mV below zero, which is about ten reads
+of d at -40 uV, so d shows in the codes as the difference between the
+passes.
