@@ -14,6 +14,8 @@ comp_speed: comparator decision time at 40 uV overdrive
 Vdd      vdd   0     {vdd}
 Ibias    vdd   nbias 10u
 XMbias   nbias nbias 0     0     sg13_lv_nmos w=2u l=1u
+* The bias cell's mirror gates and wiring, about 18 um2 of gate, load nbias.
+Cnbias   nbias 0     100f
 Vpd      pds   0     0
 Rpd      pds   pd    1k
 
@@ -41,11 +43,12 @@ Rclk     clks  clk   500
 *------------------------------------------------------------------------------
 * Comparator
 *------------------------------------------------------------------------------
-Xpre1    vdd 0 out  vcm  o1p o1n az azb nbias pd preamp
-Xpre2    vdd 0 o1p  o1n  o2p o2n az azb nbias pd preamp
+Xtiming  vdd 0 az clamp hold plate plateb az2 az2b nbias pd preamp_timing
+Xpre1    vdd 0 out  vcm  o1p o1n az  azb  clamp hold plate plateb nbias pd preamp
+Xpre2    vdd 0 o1p  o1n  o2p o2n az2 az2b clamp 0    vdd   0      nbias pd preamp
 Xlatch   vdd 0 o2p  o2n  clk q qb latch
 
-.options gear reltol=1e-4
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -28,21 +28,25 @@ Rout     outs  out   1k
 *------------------------------------------------------------------------------
 * Chain 1, first stage open
 *------------------------------------------------------------------------------
-Xopen1   vdd 0 out vcm a1p a1n az azb nbias pd ap1 an1 fp1 fn1 preamp_open
+Xtiming1 vdd 0 az clamp1 hold1 plate1 plate1b az12 az12b nbias pd preamp_timing
+Xopen1   vdd 0 out vcm a1p a1n az azb clamp1 hold1 plate1 plate1b nbias pd ap1 an1 fp1 fn1
++        preamp_open
 Vmyp1    jp1   an1   0
 Vinjp1   fp1   jp1   dc 0 ac 1
 Iinjp1   0     jp1   dc 0 ac 0
 Vmyn1    jn1   ap1   0
 Vinjn1   fn1   jn1   dc 0 ac 1 180
 Iinjn1   0     jn1   dc 0 ac 0 180
-Xnext1   vdd 0 a1p a1n a2p a2n az azb nbias pd preamp
+Xnext1   vdd 0 a1p a1n a2p a2n az12 az12b clamp1 0 vdd 0 nbias pd preamp
 Xlatch1  vdd 0 a2p a2n clk q1 qb1 latch
 
 *------------------------------------------------------------------------------
 * Chain 2, second stage open
 *------------------------------------------------------------------------------
-Xfirst2  vdd 0 out vcm b1p b1n az azb nbias pd preamp
-Xopen2   vdd 0 b1p b1n b2p b2n az azb nbias pd bp2 bn2 gp2 gn2 preamp_open
+Xtiming2 vdd 0 az clamp2 hold2 plate2 plate2b az22 az22b nbias pd preamp_timing
+Xfirst2  vdd 0 out vcm b1p b1n az azb clamp2 hold2 plate2 plate2b nbias pd preamp
+Xopen2   vdd 0 b1p b1n b2p b2n az22 az22b clamp2 0 vdd 0 nbias pd bp2 bn2 gp2 gn2
++        preamp_open
 Vmyp2    kp2   bn2   0
 Vinjp2   gp2   kp2   dc 0 ac 1
 Iinjp2   0     kp2   dc 0 ac 0

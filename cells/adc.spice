@@ -42,8 +42,13 @@ Xholders vdd vss vin vcm vbcm vg g mid out inn
 *------------------------------------------------------------------------------
 * Comparator
 *------------------------------------------------------------------------------
-Xfirst   vdd vss out vcm first_p first_n comp_zero comp_zero_b nbias pd preamp
-Xsecond  vdd vss first_p first_n second_p second_n comp_zero comp_zero_b nbias pd preamp
+* The second stage's plates stay on the first stage's outputs.
+Xtiming  vdd vss comp_zero comp_clamp comp_hold comp_plate comp_plate_b
++ second_zero second_zero_b nbias pd preamp_timing
+Xfirst   vdd vss out vcm first_p first_n comp_zero comp_zero_b
++ comp_clamp comp_hold comp_plate comp_plate_b nbias pd preamp
+Xsecond  vdd vss first_p first_n second_p second_n second_zero second_zero_b
++ comp_clamp vss vdd vss nbias pd preamp
 Xlatch   vdd vss second_p second_n comp_strobe decision decision_b latch
 
 *------------------------------------------------------------------------------

@@ -13,8 +13,11 @@ XMckn    clkb  clk   vss   vss   sg13_lv_nmos w=1u   l=0.13u   $ drives the tail
 * A weak tail stretches the integration, so the input pair and not the
 * regeneration devices sets the offset.
 XMtail   tail  clkb  vdd   vdd   sg13_lv_pmos w=0.3u l=1u      $ starved, offset 3.4 down to 1.2 mV
-XM1      p1    inp   tail  vdd   sg13_lv_pmos w=40u  l=1u      $ 40 um2, 0.35 mV per device
-XM2      p2    inn   tail  vdd   sg13_lv_pmos w=40u  l=1u      $ 40 um2, 0.35 mV per device
+* The input pair is drawn as four fingers of 10 um, since a single
+* sg13_lv_pmos finger wider than about 10 um carries far less than its
+* current in the kit's model.
+XM1      p1    inp   tail  vdd   sg13_lv_pmos w=40u  l=1u ng=4 $ 40 um2, 0.35 mV per device
+XM2      p2    inn   tail  vdd   sg13_lv_pmos w=40u  l=1u ng=4 $ 40 um2, 0.35 mV per device
 
 * regeneration
 XM3      x1    x2    p1    vdd   sg13_lv_pmos w=2u   l=0.13u   $ fast regeneration

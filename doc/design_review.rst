@@ -9,7 +9,8 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Findings R1 to R12 came from the first review and S1 to S4 from the second.
 T1 to T6 came from the waveforms of the convert_third run at tt, the first
 transistor conversion, and T7 to T12 from a review of revision 3 of the
-plan. The fixes in the T rows are those of revision 3. The table below gives
+plan. The fixes in the T rows are those of revision 3. M1 came from the
+comparator's mismatch runs at every corner. The table below gives
 each failing case with its severity, the fix, and the run that covers it. A
 figure names the run that made it. Where a run has no result in the table,
 none is recorded yet.
@@ -265,6 +266,12 @@ none is recorded yet.
      - gain_res of ``benches/step.sp``, fitted from residues of about
        -60 mV and +70 mV, went from 0.9948 to 1.00000 at tt (design notes
        sections 15 and 16) and is 1.00000 at ff_hot.
+   * - M1
+     - Mismatch left 3.82 mV at ss_cold and 0.40 mV at ff_hot, abs(mean) +
+       3 sigma.
+     - Serious
+     - Plate ties, shared release, later second auto-zero (notes section 37).
+     - comp_offset gives 0.076, 0.093 and 0.161 mV at tt, ss_cold, ff_hot.
 
 2. Mismatch Ramps
 =================

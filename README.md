@@ -28,6 +28,7 @@ result and the pair ratio enters only through the averaging.
 | bias | cells/bias.spice | Beta multiplier with start-up and power-down, vg buffer, vbcm |
 | opamp | cells/opamp.spice | PMOS-input folded cascode, Miller-compensated second stage |
 | preamp | cells/preamp.spice | Auto-zeroed preamplifier, used twice |
+| preamp_timing | cells/preamp_timing.spice | Release timing of both preamplifier stages |
 | latch | cells/latch.spice | StrongARM latch with SR latch |
 | halver | cells/halver.spice | CA, CB, CC, CD and their switches |
 | holders | cells/holders.spice | C1, C4, C5, Cos, Cls and their switches |

@@ -704,3 +704,99 @@ after pass B, and the pass codes are 512 and 510 (waves.txt of that run).
 Pass A's residue settles about 0.5 mV below zero, which is about ten reads
 of d at -40 uV, so d shows in the codes as the difference between the
 passes.
+
+## 37. The comparator's offset storage at ss_cold and ff_hot
+
+The comparator_offset row now draws its 30 mismatch samples at tt, ss_cold
+and ff_hot. On the design of commit 2132a6b, benches/comp_offset.sp with
+those samples gave the figures of the table below (signoff sim), so the row
+failed at ss_cold and ff_hot.
+
+| Corner | Mean (mV) | Sigma (mV) | abs(mean) + 3 sigma (mV) | Samples at the +-2 mV end of the bisection |
+|---|---|---|---|---|
+| tt | -0.002 | 0.056 | 0.170 | 0 |
+| ss_cold | +0.023 | 1.27 | 3.82 | 8 |
+| ff_hot | +0.078 | 0.107 | 0.397 | 0 |
+
+The whole threshold of a sample was already in the first preamplifier's
+output before the strobe, and the latch added nothing. Scratch decks built from the sample decks of these runs, with
+the waveforms of each stage, found six causes.
+
+1. At ss_cold the auto-zero switches' charge reached the plates through the
+   0.5 pF input capacitors, and each plate returned to inn with its own time
+   constant through a 0.5 um hold near its threshold. On one sample the
+   plates were 13 to 22 mV apart after az fell and still 1.3 mV apart at the
+   release. A tie between the plates, with a copy on the replica plates, now
+   closes with the holds.
+2. Each stage had its own release chain, timed by a 1 uA sink of 0.2 um2,
+   and at ss_cold the two stages released up to 20 ns apart with mismatch.
+   The second stage's plates then joined first-stage outputs that had
+   already moved, 0.45 mV on one sample. One timing cell, preamp_timing,
+   now releases both stages.
+3. At ff_hot the single 0.3/0.5 um power-down clamps leaked unequally into
+   the floating 1 pF outputs, and the outputs drifted apart by up to 3 mV/us
+   between the release and the strobe. Removing the clamps in a scratch deck
+   removed the drift. Each clamp is now a stack of two.
+4. At ff_hot the second stage's auto-zero kick reached the first stage's
+   stored gates through its output capacitors as they opened, 0.18 mV on
+   the nominal corner. The second stage's auto-zero now opens a few
+   nanoseconds after the first stage's.
+5. At ff_hot the release came about one output time constant after az fell,
+   so the mismatch of the auto-zero switches' charge had not settled. The
+   switches went from 1 um NMOS and 4 um PMOS to 4 um NMOS and 2 um PMOS,
+   which halves the PMOS charge at ff_hot and keeps the loop's phase margin
+   at ss_cold.
+6. A scratch bench with a previous bit of +0.25 V ahead of the auto-zero
+   moved the ss_cold threshold by up to 0.41 mV, because the 0.5 um holds
+   left the plates' common level about 40 mV off inn at the end of the
+   auto-zero. The holds and ties are now 4 um. With 4 um holds in the
+   second stage as well, their charge at the break landed on the first
+   stage's floating outputs and moved the tt and ff_hot means by -0.13 and
+   -0.26 mV, so the second stage's plates now stay on its inputs, which the
+   clamps hold equal during the auto-zero.
+
+These changes did not help and are not in the design. A 0.35 pF output
+capacitor gave no gain. Dummies on the gates made the spread worse. A
+full-size kick replica left 0.35 mV at ff_hot on the nominal corner. A
+longer release delay did not fit the ss_cold timing. A tie opened by az
+rather than by the holds left a sigma of 0.31 mV at ss_cold. A switch across
+the gain stage's outputs during the auto-zero removed the kick of cause 4,
+but cut the loop's phase margin at ss_cold to 50 deg.
+
+Two faults of the bench came out on the way. About one ff_hot sample in
+fifty stopped on 'timestep too small' as the latch resolved near the
+threshold. The latch's 40 um input devices are now drawn as four fingers of
+10 um, the widest finger that the kit's model carries in full (section 10),
+and the bench loads nbias with the 100 fF of the bias cell's gates and
+wiring. These made the stops rarer, but one sample of the 90 still stopped.
+The cause was the bench's options. `.options gear` sets no method in
+ngspice, which went on with the trapezoidal rule, and the supply current
+alternated from one time point to the next as the latch resolved.
+comp_offset and comp_speed now set method=gear, and the 90 ff_hot samples of
+seeds 1 to 3 then ran without a stop. halving.sp, hold_leakage.sp and
+model/power.py carry the same `.options gear` and were not changed. The
+bench also took a transient that stopped early as a decision, from the
+latch's last state, and now counts it as invalid.
+
+The next table gives the figures of the design as it stands, from signoff sim
+runs of the schematics. The offset is over the 30 samples of seed 1 at each
+corner, and two more sets of 30 samples at ff_hot (seeds 2 and 3) gave
+0.138 and 0.133 mV.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Offset, mean (mV) | -0.004 | -0.006 | -0.001 | comp_offset |
+| Offset, sigma (mV) | 0.024 | 0.029 | 0.053 | comp_offset |
+| Offset, abs(mean) + 3 sigma (mV) | 0.076 | 0.093 | 0.161 | comp_offset |
+| Preamplifier loop phase margin (deg) | 103.2 | 71.8 | 110.1 | preamp_loop |
+| Decision time (ns), wrong decisions | 11.0, 0 | 18.6, 0 | 11.0, 0 | comp_speed |
+| Power-down current (uA) | | | 0.594 | pd_current |
+
+At the five crossings of section 32 the preamplifier loop's phase margin is
+72.1 deg at least, and the decision time is 11.1 to 18.8 ns with no wrong
+decision. A scratch bench built from the sample decks, with a previous bit
+of +0.25 V or -0.25 V on the input ahead of the auto-zero, moved the
+threshold of four samples at each corner by 4 uV at most, one step of the
+bisection. convert_third at tt and ff_hot on the schematics gave code errors
+of 0 and 1 LSB and the model agreed within 1 and 0 LSB.
+
