@@ -226,7 +226,7 @@ none is recorded yet.
      - One always-on gate stops the clock at the pin while pd is high, and
        the release flip-flops are clocked from its output.
      - A kit OR gate holds the clock high in power-down. pd_current gives
-       0.58 uA at ff_hot (CI), and the sequencer bench passes with
+       0.59 uA at ff_hot (CI), and the sequencer bench passes with
        releases within 0.01 ns of either clock edge.
    * - T9
      - The leakage allowance was converted 2.5 times too small, since 10 pA
@@ -267,11 +267,11 @@ none is recorded yet.
        -60 mV and +70 mV, went from 0.9948 to 1.00000 at tt (design notes
        sections 15 and 16) and is 1.00000 at ff_hot.
    * - M1
-     - Mismatch left 3.82 mV at ss_cold and 0.40 mV at ff_hot, abs(mean) +
-       3 sigma.
+     - Mismatch left abs(mean) + 3 sigma of 3.82 mV at ss_cold and 0.40 mV
+       at ff_hot (signoff sim).
      - Serious
-     - Plate ties, shared release, later second auto-zero (notes section 37).
-     - comp_offset gives 0.076, 0.093 and 0.161 mV at tt, ss_cold, ff_hot.
+     - Plate ties, one release, later second auto-zero (notes 37).
+     - comp_offset gives 0.076, 0.093, 0.161 mV at tt, ss_cold, ff_hot (CI).
 
 2. Mismatch Ramps
 =================

@@ -70,7 +70,8 @@ inputs, with the op-amp and the halver simulated from their extractions,
 and the model with the step bench's terms agrees with it within 1 LSB. The
 code of 1/3 is within 1 LSB at tt and ff_hot, and the model's DNL with the
 worst of 30 sampled pair ratios is 0.64 LSB at tt and 0.41 LSB at ff_hot.
-Power-down current is 0.58 uA at ff_hot.
+Power-down current is 0.59 uA at ff_hot, and the comparator's threshold
+offset after auto-zero stays within 0.2 mV at every corner with mismatch.
 
 Five results are still outside the specification's limits. At ss_cold the
 transmission gates at 0.5 to 0.7 V are too slow, so the read and the pair
@@ -81,7 +82,7 @@ the per-read constant d at -40.4 uV at tt and -29.8 uV at ff_hot, against
 mean (section 26). Leakage into the held read nodes drifts d by more than
 its 4 uV share (sections 29 and 34).
 
-The table gives each figure from the CI run of commit ed9d0fd on a clean
+The table gives each figure from the CI run of commit 72b3fd8 on a clean
 clone, with the extractions of the op-amp and the halver and every other
 cell on its schematic.
 
@@ -93,32 +94,33 @@ cell on its schematic.
 | Pair asymmetry | +2.2e-5 | -9.4e-2 | +2.6e-4 | within 3e-4 | halving |
 | Share of a halving left after 45 ns | 1.3e-5 | 1.1e-4 | 5.1e-6 | at most 1e-4 | halving |
 | Largest code error of the seven inputs (LSB) | 1 | | | at most 3 | convert_seven |
-| Code error of 1/3 (LSB) | 1 | 61 | 0 | at most 3 | convert_third |
+| Code error of 1/3 (LSB) | 0 | 61 | 1 | at most 3 | convert_third |
 | Model against transistors, seven inputs (LSB) | 1 | | | at most 1 | convert_seven |
-| Model against transistors, 1/3 (LSB) | 0 | 109 | 1 | at most 1 | convert_third |
+| Model against transistors, 1/3 (LSB) | 1 | 109 | 0 | at most 1 | convert_third |
 | Wake error (LSB) | 0 | 2 | 0 | at most 2 | wake |
 | DNL, model with sampled pair ratios (LSB) | 0.64 | 549 | 0.41 | at most 0.9 | model_dnl |
 | Op-amp gain (dB) | 102.0 | 103.7 | 89.6 | at least 80 | opamp_ac |
 | Read-loop phase margin (deg) | 79.8 | 79.2 | 70.6 | at least 60 | opamp_loop |
+| Comparator offset, abs(mean) + 3 sigma of 30 mismatch seeds (mV) | 0.076 | 0.093 | 0.161 | at most 0.2 | comp_offset |
 | Active power (mW) | 0.39 | | | at most 1.0 | power |
-| Power-down current (uA) | | | 0.58 | at most 2 | pd_current |
+| Power-down current (uA) | | | 0.59 | at most 2 | pd_current |
 | LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-The run took 84 minutes on eight cores, against an aim of 30. The step
-bench takes 4 to 14 minutes of one core and runs 40 times (three corners,
-30 mismatch seeds and once inside each of the seven model benches), and each
-two-pass conversion takes 20 to 31 minutes of one core with the machine
-loaded, 17 of them in all. A coarser time step would have saved a third of
-a conversion but moved its residues by 25 to 33 uV and changed a code
-(section 24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF
-PASS for opamp. The planted layout fault, CB drawn 0.2 um short, moves the
-pair asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
+The run took 81 minutes on eight cores, against an aim of 30. The step bench
+takes 4 to 11 minutes of one core and runs 40 times (three corners, 30
+mismatch seeds and once inside each of the seven model benches), and each
+two-pass conversion takes 19 to 27 minutes of one core with the machine
+loaded, 17 of them in all. A coarser time step would have saved a third of a
+conversion but moved its residues by 25 to 33 uV and changed a code (section
+24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
+opamp. The planted layout fault, CB drawn 0.2 um short, moves the pair
+asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
 signoff judges the whole row, which already fails at ss_cold, so CI cannot
 catch it yet. The run's report (build/signoff/adc/report.json) holds every
 figure, and signoff/pending lists every row that is not met or not built,
-with its reason. The rows left out of the table (bias start-up, comparator
-offset, preamplifier and vg phase margins, sequencer bench, reset, route
-and slack) are met at every corner where they apply.
+with its reason. The rows left out of the table (bias start-up, preamplifier
+and vg phase margins, sequencer bench, reset, route and slack) are met at
+every corner where they apply.
 
 ## 4. Use
 

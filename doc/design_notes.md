@@ -798,5 +798,7 @@ decision. A scratch bench built from the sample decks, with a previous bit
 of +0.25 V or -0.25 V on the input ahead of the auto-zero, moved the
 threshold of four samples at each corner by 4 uV at most, one step of the
 bisection. convert_third at tt and ff_hot on the schematics gave code errors
-of 0 and 1 LSB and the model agreed within 1 and 0 LSB.
+of 0 and 1 LSB and the model agreed within 1 and 0 LSB. The CI run of
+commit 72b3fd8 gave the same offsets, phase margins, power-down current and
+conversion codes, and an active power of 0.39 mW at tt.
 
