@@ -779,8 +779,10 @@ bench also took a transient that stopped early as a decision, from the
 latch's last state, and now counts it as invalid.
 
 The next table gives the figures of the design as it stands, from signoff sim
-runs of the schematics. The offset is over the 30 samples of seed 1 at each
-corner, and two more sets of 30 samples at ff_hot (seeds 2 and 3) gave
+runs. The comparator benches simulate the preamplifiers, their timing cell
+and the latch on their schematics, and pd_current the whole converter with
+the op-amp and the halver extracted. The offset is over the 30 samples of
+seed 1 at each corner, and two more sets of 30 samples at ff_hot (seeds 2 and 3) gave
 0.138 and 0.133 mV.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
@@ -797,8 +799,17 @@ At the five crossings of section 32 the preamplifier loop's phase margin is
 decision. A scratch bench built from the sample decks, with a previous bit
 of +0.25 V or -0.25 V on the input ahead of the auto-zero, moved the
 threshold of four samples at each corner by 4 uV at most, one step of the
-bisection. convert_third at tt and ff_hot on the schematics gave code errors
-of 0 and 1 LSB and the model agreed within 1 and 0 LSB. The CI run of
-commit 72b3fd8 gave the same offsets, phase margins, power-down current and
-conversion codes, and an active power of 0.39 mW at tt.
+bisection. convert_third at tt and ff_hot, with the op-amp and the halver
+extracted, gave code errors of 0 and 1 LSB and the model agreed within 1 and
+0 LSB. The CI run of commit 72b3fd8 gave the same offsets, phase margins,
+power-down current and conversion codes, and an active power of 0.39 mW at
+tt.
+
+In the waves of that run's convert_third, every one of the 20 decisions at
+tt and at ff_hot has the sign of the residue at the op-amp output 1 ns
+before its strobe, down to +11 uV at the last read of pass A at tt. The
+pass codes are 341 and 340 at tt and 343 and 340 at ff_hot. At ff_hot the
+residues of pass A's last three reads are +1.33, +0.53 and +0.11 mV and
+each is decided by its sign, so the 3 LSB between the passes comes from the
+read and not from the comparator.
 
