@@ -13,10 +13,15 @@ LAYOUT_CELLS := opamp halver
 #------------------------------------------------------------------------------
 gds: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
+# The kit's PCell library writes its preprocessed modules under fixed names in
+# the temporary folder and deletes them after loading, so two KLayout runs at
+# once race for the same file. Give each run its own temporary folder.
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	@KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -n sg13g2 -rd output=$@ -r $< > build/gds/$*.log 2>&1 \
-	    || { tail -n 20 build/gds/$*.log; exit 1; }
+	@scratch=$$(mktemp -d) && \
+	    TMPDIR=$$scratch KLAYOUT_PATH=$(KLAYOUT_KIT) $(KLAYOUT) -zz -n sg13g2 -rd output=$@ -r $< > build/gds/$*.log 2>&1; \
+	    status=$$?; rm -rf "$$scratch"; \
+	    if [ $$status -ne 0 ]; then tail -n 20 build/gds/$*.log; exit 1; fi
 	@test -f $@
 
 #------------------------------------------------------------------------------

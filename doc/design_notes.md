@@ -813,3 +813,14 @@ residues of pass A's last three reads are +1.33, +0.53 and +0.11 mV and
 each is decided by its sign, so the 3 LSB between the passes comes from the
 read and not from the comparator.
 
+
+## 38. Two layout builds at once lost a PCell module
+
+In one CI run the planted fault miller_capacitor_small could not be built,
+because KLayout stopped with a missing /tmp/via_stack_code_pre.py. The
+kit's PCell library writes each preprocessed module to the temporary folder
+under a fixed name, loads it and deletes it, so the op-amp and halver
+builds of the faults, which run at the same time, removed each other's
+file. Each KLayout run in mk/layout.mk now gets its own temporary folder
+through TMPDIR. The two cells built side by side afterwards without the
+error.
