@@ -82,7 +82,7 @@ the per-read constant d at -40.4 uV at tt and -29.8 uV at ff_hot, against
 mean (section 26). Leakage into the held read nodes drifts d by more than
 its 4 uV share (sections 29 and 34).
 
-The table gives each figure from the CI run of commit 72b3fd8 on a clean
+The table gives each figure from the CI run of commit a8e0d57 on a clean
 clone, with the extractions of the op-amp and the halver and every other
 cell on its schematic.
 
@@ -106,10 +106,10 @@ cell on its schematic.
 | Power-down current (uA) | | | 0.59 | at most 2 | pd_current |
 | LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-The run took 81 minutes on eight cores, against an aim of 30. The step bench
-takes 4 to 11 minutes of one core and runs 40 times (three corners, 30
+The run took 77 minutes on eight cores, against an aim of 30. The step bench
+takes 4 to 10 minutes of one core and runs 40 times (three corners, 30
 mismatch seeds and once inside each of the seven model benches), and each
-two-pass conversion takes 19 to 27 minutes of one core with the machine
+two-pass conversion takes 18 to 25 minutes of one core with the machine
 loaded, 17 of them in all. A coarser time step would have saved a third of a
 conversion but moved its residues by 25 to 33 uV and changed a code (section
 24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for

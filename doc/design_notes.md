@@ -823,4 +823,6 @@ under a fixed name, loads it and deletes it, so the op-amp and halver
 builds of the faults, which run at the same time, removed each other's
 file. Each KLayout run in mk/layout.mk now gets its own temporary folder
 through TMPDIR. The two cells built side by side afterwards without the
-error.
+error, and in the CI run of commit a8e0d57 the planted fault
+miller_capacitor_small built and was caught by the read-loop phase margin
+(41.0 deg at ff_hot against 60).
