@@ -65,13 +65,15 @@ between the rows, so every top plate has the same switches and route.
 
 ## 3. Results
 
-The converter converts at tt within 1 LSB of the ideal codes on the seven
-inputs, with the op-amp and the halver simulated from their extractions,
-and the model with the step bench's terms agrees with it within 1 LSB. The
-code of 1/3 is within 1 LSB at tt and ff_hot, and the model's DNL with the
-worst of 30 sampled pair ratios is 0.64 LSB at tt and 0.41 LSB at ff_hot.
-Power-down current is 0.59 uA at ff_hot, and the comparator's threshold
-offset after auto-zero stays within 0.2 mV at every corner with mismatch.
+Every figure of this section comes from the CI run of commit a8e0d57 on a
+clean clone, with the extractions of the op-amp and the halver and every
+other cell on its schematic. The converter converts at tt within 1 LSB of
+the ideal codes on the seven inputs, and the model with the step bench's
+terms agrees with it within 1 LSB. The code of 1/3 is within 1 LSB at tt
+and ff_hot, and the model's DNL with the worst of 30 sampled pair ratios is
+0.64 LSB at tt and 0.41 LSB at ff_hot. Power-down current is 0.59 uA at
+ff_hot, and the comparator's threshold offset after auto-zero stays within
+0.2 mV at every corner with mismatch.
 
 Five results are still outside the specification's limits. At ss_cold the
 transmission gates at 0.5 to 0.7 V are too slow, so the read and the pair
@@ -82,9 +84,7 @@ the per-read constant d at -40.4 uV at tt and -29.8 uV at ff_hot, against
 mean (section 26). Leakage into the held read nodes drifts d by more than
 its 4 uV share (sections 29 and 34).
 
-The table gives each figure from the CI run of commit a8e0d57 on a clean
-clone, with the extractions of the op-amp and the halver and every other
-cell on its schematic.
+The table gives each figure of that run with its limit and bench.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|

@@ -298,16 +298,17 @@ tied the powered-down preamplifiers to vcm, and pd_current read 39 uA at
 ff_hot. zero_g and mid_reset were in it too, but their dummies cancel only
 with the edges of the plain driver. Through gate_driver_hold the step bench
 gave +14.9 uV at tt and +53 uV at ff_hot (CI run of that revision), and with
-the plain driver again +1.6 uV and +16.8 uV (scratch runs of the step deck). The DC iteration limits are raised (itl1 = 1000,
-itl6 = 500, srcsteps = 100). With the shorts and vgbottom held, 400 ns
-scratch runs of the convert_third deck found a true operating point by
-dynamic gmin stepping at tt and ff_hot but not at ss_cold. In convert_seven
-at tt, three of the seven inputs found one and four did not, so the
-operating point still depends on the order of the devices. Where it fails,
-a conversion bench starts from a power-up in power-down (every node at 0 V
-with pd high, ngspice's uic) and prints that it did. In the CI run after
-zero_g and mid_reset went back to the plain driver, every conversion at tt
-and ff_hot found an operating point, and those at ss_cold did not.
+the plain driver again +1.6 uV and +16.8 uV (scratch runs of the step deck).
+The DC iteration limits are raised (itl1 = 1000, itl6 = 500, srcsteps =
+100). With the shorts and vgbottom held, 400 ns scratch runs of the
+convert_third deck found a true operating point by dynamic gmin stepping at
+tt and ff_hot but not at ss_cold. In convert_seven at tt, three of the seven
+inputs found one and four did not, so the operating point still depends on
+the order of the devices. Where it fails, a conversion bench starts from a
+power-up in power-down (every node at 0 V with pd high, ngspice's uic) and
+prints that it did. In the CI run after zero_g and mid_reset went back to
+the plain driver, every conversion at tt and ff_hot found an operating
+point, and those at ss_cold did not.
 
 ## 21. PMOS switches at vg are too weak at ss_cold
 
@@ -719,8 +720,9 @@ failed at ss_cold and ff_hot.
 | ff_hot | +0.078 | 0.107 | 0.397 | 0 |
 
 The whole threshold of a sample was already in the first preamplifier's
-output before the strobe, and the latch added nothing. Scratch decks built from the sample decks of these runs, with
-the waveforms of each stage, found six causes.
+output before the strobe, and the latch added nothing. Scratch decks built
+from the sample decks of these runs, with the waveforms of each stage, found
+six causes.
 
 1. At ss_cold the auto-zero switches' charge reached the plates through the
    0.5 pF input capacitors, and each plate returned to inn with its own time
@@ -782,8 +784,8 @@ The next table gives the figures of the design as it stands, from signoff sim
 runs. The comparator benches simulate the preamplifiers, their timing cell
 and the latch on their schematics, and pd_current the whole converter with
 the op-amp and the halver extracted. The offset is over the 30 samples of
-seed 1 at each corner, and two more sets of 30 samples at ff_hot (seeds 2 and 3) gave
-0.138 and 0.133 mV.
+seed 1 at each corner, and two more sets of 30 samples at ff_hot (seeds 2
+and 3) gave 0.138 and 0.133 mV.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -812,7 +814,6 @@ pass codes are 341 and 340 at tt and 343 and 340 at ff_hot. At ff_hot the
 residues of pass A's last three reads are +1.33, +0.53 and +0.11 mV and
 each is decided by its sign, so the 3 LSB between the passes comes from the
 read and not from the comparator.
-
 
 ## 38. Two layout builds at once lost a PCell module
 
