@@ -25,28 +25,14 @@ Cin    vin     0       1p
 .include $ROOT/benches/step/step_controls.inc
 
 *------------------------------------------------------------------------------
-* Read network
+* Converter
 *------------------------------------------------------------------------------
-Xbias    vdd 0 pd nbias pbias ncas pcas vg vbcm bias
-Xopamp   vdd 0 inn vbcm out nbias pbias ncas pcas pd opamp
+* The whole analog core, comparator included, since its strobe and auto-zero
+* edges fall on the edges at which the read switches and the parked holder
+* open. Its decisions are not fed back, as the controls follow a fixed pattern.
+.include $ROOT/cells/adc.spice
 
-Xhalver  vdd 0 vrefp vcm vg g mid
-+ load_a load_a_b refbottom_a refbottom_a_b vgbottom_a vgbottom_a_b short_a short_a_b read_a read_a_b mid_a mid_a_b
-+ load_b load_b_b refbottom_b refbottom_b_b vgbottom_b vgbottom_b_b short_b short_b_b read_b read_b_b mid_b mid_b_b
-+ load_c load_c_b refbottom_c refbottom_c_b vgbottom_c vgbottom_c_b short_c short_c_b read_c read_c_b mid_c mid_c_b
-+ load_d load_d_b refbottom_d refbottom_d_b vgbottom_d vgbottom_d_b short_d short_d_b read_d read_d_b mid_d mid_d_b
-+ share_pos share_pos_b share_neg share_neg_b
-+ halver
-
-Xholders vdd 0 vin vcm vbcm vg g mid out inn
-+ sample_top sample_top_b sample_bottom sample_bottom_b read_c1 read_c1_b
-+ park_top_c4 park_top_c4_b read_top_c4 read_top_c4_b out_c4 out_c4_b
-+ park_top_c5 park_top_c5_b read_top_c5 read_top_c5_b out_c5 out_c5_b
-+ mid_reset mid_reset_b zero_g zero_g_b zero_loop zero_loop_b zero_inn zero_inn_b
-+ shift_charge shift_charge_b
-+ holders
-
-Xdrivers vdd 0 vddd pd released
+Xadc vdd 0 vddd vin vcm vrefp pd released decision
 + logic_load_a logic_refbottom_a logic_vgbottom_a logic_short_a logic_read_a
 + logic_load_b logic_refbottom_b logic_vgbottom_b logic_short_b logic_read_b
 + logic_load_c logic_refbottom_c logic_vgbottom_c logic_short_c logic_read_c
@@ -56,21 +42,7 @@ Xdrivers vdd 0 vddd pd released
 + logic_out_c5 logic_mid_reset logic_zero_g logic_zero_loop logic_shift_charge
 + logic_comp_zero logic_comp_strobe logic_zero_inn
 + logic_mid_a logic_mid_b logic_mid_c logic_mid_d
-+ load_a load_a_b refbottom_a refbottom_a_b vgbottom_a vgbottom_a_b short_a short_a_b
-+ read_a read_a_b load_b load_b_b refbottom_b refbottom_b_b vgbottom_b vgbottom_b_b
-+ short_b short_b_b read_b read_b_b load_c load_c_b refbottom_c refbottom_c_b
-+ vgbottom_c vgbottom_c_b short_c short_c_b read_c read_c_b load_d load_d_b
-+ refbottom_d refbottom_d_b vgbottom_d vgbottom_d_b short_d short_d_b read_d read_d_b
-+ share_pos share_pos_b share_neg share_neg_b sample_top sample_top_b sample_bottom sample_bottom_b
-+ read_c1 read_c1_b park_top_c4 park_top_c4_b read_top_c4 read_top_c4_b out_c4 out_c4_b
-+ park_top_c5 park_top_c5_b read_top_c5 read_top_c5_b out_c5 out_c5_b mid_reset mid_reset_b
-+ zero_g zero_g_b zero_loop zero_loop_b shift_charge shift_charge_b comp_zero comp_zero_b
-+ comp_strobe comp_strobe_b zero_inn zero_inn_b
-+ mid_a mid_a_b mid_b mid_b_b mid_c mid_c_b mid_d mid_d_b
-+ drivers
-
-* first preamplifier's input, which the read drives
-Cfirst out 0 40f
++ adc_core
 
 *------------------------------------------------------------------------------
 * Run
@@ -78,15 +50,15 @@ Cfirst out 0 40f
 .options gear reltol=1e-4 method=gear
 .control
 set num_threads=1
-save v(out) v(vcm) v(vin) v(vrefp) v(vg) v(g) v(mid) v(inn)
-+ v(xhalver.top_a) v(xhalver.bottom_a) v(xhalver.top_b) v(xhalver.bottom_b)
-+ v(xhalver.top_c) v(xhalver.bottom_c) v(xhalver.top_d) v(xhalver.bottom_d)
-+ v(xholders.top_1) v(xholders.bottom_1)
+save v(xadc.out) v(vcm) v(vin) v(vrefp) v(xadc.vg) v(xadc.g) v(xadc.mid) v(xadc.inn)
++ v(xadc.xhalver.top_a) v(xadc.xhalver.bottom_a) v(xadc.xhalver.top_b) v(xadc.xhalver.bottom_b)
++ v(xadc.xhalver.top_c) v(xadc.xhalver.bottom_c) v(xadc.xhalver.top_d) v(xadc.xhalver.bottom_d)
++ v(xadc.xholders.top_1) v(xadc.xholders.bottom_1)
 tran 1n 14.3u
-wrdata step_waves.txt v(out) v(vcm) v(vin) v(vrefp) v(vg) v(g) v(mid) v(inn)
-+ v(xhalver.top_a) v(xhalver.bottom_a) v(xhalver.top_b) v(xhalver.bottom_b)
-+ v(xhalver.top_c) v(xhalver.bottom_c) v(xhalver.top_d) v(xhalver.bottom_d)
-+ v(xholders.top_1) v(xholders.bottom_1)
+wrdata step_waves.txt v(xadc.out) v(vcm) v(vin) v(vrefp) v(xadc.vg) v(xadc.g) v(xadc.mid) v(xadc.inn)
++ v(xadc.xhalver.top_a) v(xadc.xhalver.bottom_a) v(xadc.xhalver.top_b) v(xadc.xhalver.bottom_b)
++ v(xadc.xhalver.top_c) v(xadc.xhalver.bottom_c) v(xadc.xhalver.top_d) v(xadc.xhalver.bottom_d)
++ v(xadc.xholders.top_1) v(xadc.xholders.bottom_1)
 rusage all
 .endc
 .end

@@ -45,10 +45,13 @@ XO1P   bottom_1     read_c1_b        out          vdd sg13_lv_pmos w=1u l=0.13u
 *------------------------------------------------------------------------------
 * Holder C4
 *------------------------------------------------------------------------------
+* The park dummies are 2.03 um, a little over half of 4 um. With the 150 ps
+* edges of the sequencer's cells, half-width dummies left d at -36 uV at
+* ff_hot, and d moves by 0.6 to 0.8 uV per nm of their width.
 * top to vg, opens first; 4 um so the plate settles from its read level
-* to 1 uV within the park, PMOS alone with a half-width dummy
+* to 1 uV within the park, PMOS alone with a dummy
 XP4P   top_4        park_top_c4_b    vg           vdd sg13_lv_pmos w=4u l=0.13u
-XP4DP  top_4        park_top_c4      top_4        vdd sg13_lv_pmos w=2u l=0.13u
+XP4DP  top_4        park_top_c4      top_4        vdd sg13_lv_pmos w=2.03u l=0.13u
 XR4N   top_4        read_top_c4      mid          vss sg13_lv_nmos w=1u l=0.13u
 XR4P   top_4        read_top_c4_b    mid          vdd sg13_lv_pmos w=1u l=0.13u
 XR4DN  top_4        read_top_c4_b    top_4        vss sg13_lv_nmos w=1u l=0.13u
@@ -61,9 +64,9 @@ XO4P   bottom_4     out_c4_b         out          vdd sg13_lv_pmos w=1u l=0.13u
 * Holder C5
 *------------------------------------------------------------------------------
 * top to vg, opens first; 4 um so the plate settles from its read level
-* to 1 uV within the park, PMOS alone with a half-width dummy
+* to 1 uV within the park, PMOS alone with a dummy
 XP5P   top_5        park_top_c5_b    vg           vdd sg13_lv_pmos w=4u l=0.13u
-XP5DP  top_5        park_top_c5      top_5        vdd sg13_lv_pmos w=2u l=0.13u
+XP5DP  top_5        park_top_c5      top_5        vdd sg13_lv_pmos w=2.03u l=0.13u
 XR5N   top_5        read_top_c5      mid          vss sg13_lv_nmos w=1u l=0.13u
 XR5P   top_5        read_top_c5_b    mid          vdd sg13_lv_pmos w=1u l=0.13u
 XR5DN  top_5        read_top_c5_b    top_5        vss sg13_lv_nmos w=1u l=0.13u

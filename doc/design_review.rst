@@ -272,6 +272,12 @@ none is recorded yet.
      - Serious
      - Plate ties, one release, later second auto-zero (notes 37).
      - comp_offset gives 0.076, 0.093, 0.161 mV at tt, ss_cold, ff_hot (CI).
+   * - E1
+     - With 150 ps control edges d reached -98 uV at tt and -105 uV at
+       ff_hot.
+     - Serious
+     - zero_loop opens 2 ns after zero_inn, park dummies 2.03 um (notes 39).
+     - The step bench gives +8.6 and -11.7 uV (signoff sim).
 
 2. Mismatch Ramps
 =================

@@ -220,6 +220,15 @@ def conversions(directory, fractions):
               f"and {result.code_b}), ideal {ideal}, model {model}, {result.seconds:.0f} s")
     print(f"error_lsb = {max(errors)}")
     print(f"model_diff_lsb = {max(differences)}")
+
+    # Per-read constant of the conversions themselves
+    reads = transient.read_constants(results)
+    print(f"read_gain_add = {reads.gain_add:.6g}")
+    print(f"read_gain_subtract = {reads.gain_subtract:.6g}")
+    print(f"read_add_uv = {reads.add * 1e6:.4g}")
+    print(f"read_subtract_uv = {reads.subtract * 1e6:.4g}")
+    print(f"read_fit_rms_uv = {reads.rms * 1e6:.4g}")
+    print(f"read_constant_uv = {max(reads.add, reads.subtract, key=abs) * 1e6:.4g}")
     print(f"transient_s = {max(result.seconds for result in results):.1f}")
 
 

@@ -169,6 +169,51 @@ def read_waves(path, columns):
 
 
 #------------------------------------------------------------------------------
+# Per-read constant
+#------------------------------------------------------------------------------
+
+@dataclass
+class ReadFit:
+    gain_add:      float
+    gain_subtract: float
+    add:           float
+    subtract:      float
+    rms:           float
+    reads:         int
+
+
+def read_constants(conversions, vr=VREFP - VCM):
+    """Read gains and constants fitted to the residues at the strobes.
+
+    Vt(k) - Vt(k-1) =  gain_add Vr / 2^k + add                 after a 0
+    Vt(k) - Vt(k-1) = -gain_subtract Vr / 2^k + subtract       after a 1
+
+    A parked residue comes back whole here. The step bench puts its residue
+    gain within 1e-4 of one, which moves a constant by a few uV at most on
+    the residues of a conversion. The constants hold every charge that a
+    read leaves on the network, the halvings' offset included, as the step
+    bench's step_uv does.
+    """
+    rows, targets = [], []
+    for conversion in conversions:
+        for passes, code in enumerate((conversion.code_a, conversion.code_b)):
+            bits = [(code >> (9 - index)) & 1 for index in range(10)]
+            residues = conversion.residues[10 * passes:10 * passes + 10]
+            for bit in range(2, 11):
+                subtract = bits[bit - 2] == 1
+                share = vr / 2 ** bit
+                rows.append([0.0 if subtract else share, -share if subtract else 0.0,
+                             0.0 if subtract else 1.0, 1.0 if subtract else 0.0])
+                targets.append(residues[bit - 1] - residues[bit - 2])
+    rows, targets = np.array(rows), np.array(targets)
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise SimulationError("the decisions hold too few adds or subtracts to fit the reads")
+    solution, _, _, _ = np.linalg.lstsq(rows, targets, rcond=None)
+    fit = rows @ solution - targets
+    return ReadFit(*solution, float(np.sqrt(np.mean(fit ** 2))), len(targets))
+
+
+#------------------------------------------------------------------------------
 # Running
 #------------------------------------------------------------------------------
 

@@ -87,10 +87,46 @@ CWH  holding  vss 2f
 CWE  enable   vss 2f
 CWB  enable_b vss 2f
 .ends gate_driver_hold
+
+*------------------------------------------------------------------------------
+* Gate driver that opens its switch late
+*------------------------------------------------------------------------------
+* Both edges come about 2 ns after the plain driver's, so that zero_inn has
+* cut inn before Cls leaves out at c0a. With the two switches on one edge,
+* their order was decided within a nanosecond by the logic's edge rate.
+.subckt gate_driver_late vdd vss logic released enable enable_b
+* NAND2, minimum width
+XNN1 early    logic    inner    vss sg13_lv_nmos w=1u   l=0.13u
+XNN2 inner    released vss      vss sg13_lv_nmos w=1u   l=0.13u
+XNP1 early    logic    vdd      vdd sg13_lv_pmos w=1u   l=0.13u
+XNP2 early    released vdd      vdd sg13_lv_pmos w=1u   l=0.13u
+* two slow inverters, about 1 ns each at tt
+XS1N slow1    early    vss      vss sg13_lv_nmos w=0.3u l=0.5u
+XS1P slow1    early    vdd      vdd sg13_lv_pmos w=0.5u l=0.5u
+XS1C slow1    vss      cap_cmim w=5u l=5u
+XS2N slow2    slow1    vss      vss sg13_lv_nmos w=0.3u l=0.5u
+XS2P slow2    slow1    vdd      vdd sg13_lv_pmos w=0.5u l=0.5u
+XS2C slow2    vss      cap_cmim w=5u l=5u
+* three fast inverters restore the edge, the complement leading
+XFN  sharp    slow2    vss      vss sg13_lv_nmos w=0.5u l=0.13u
+XFP  sharp    slow2    vdd      vdd sg13_lv_pmos w=1u   l=0.13u
+XBN  enable_b sharp    vss      vss sg13_lv_nmos w=1u   l=0.13u
+XBP  enable_b sharp    vdd      vdd sg13_lv_pmos w=2u   l=0.13u
+XIN  enable   enable_b vss      vss sg13_lv_nmos w=0.5u l=0.13u
+XIP  enable   enable_b vdd      vdd sg13_lv_pmos w=1u   l=0.13u
+* 2 fF of local wiring on each net
+CWR  early    vss 2f
+CWS  sharp    vss 2f
+CWE  enable   vss 2f
+CWB  enable_b vss 2f
+.ends gate_driver_late
 """
 
 # Controls whose switches are NMOS with dummies on a floating node
 NMOS_ORDER = {"zero_inn"}
+
+# Controls whose switches must open after zero_inn's at the end of auto-zero
+LATE = {"zero_loop"}
 
 # Controls whose switches stay closed in power-down, as they are while idle
 HOLD_IN_POWER_DOWN = ({f"{control}_{letter}" for control in ("vgbottom", "short")
@@ -118,6 +154,7 @@ def main():
     lines.append("* switch gates")
     for name in CONTROLS:
         driver = ("gate_driver_nmos" if name in NMOS_ORDER
+                  else "gate_driver_late" if name in LATE
                   else "gate_driver_hold" if name in HOLD_IN_POWER_DOWN else "gate_driver")
         lines.append(f"XD_{name:<14} vdd vss {'logic_' + name:<20} released {name:<14} {name + '_b':<16} {driver}")
     lines.append(".ends drivers")

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from model.spice import SimulationError
-from model.transient import decode, start_pulses, strobe_ends
+from model.transient import Conversion, decode, read_constants, start_pulses, strobe_ends
 
 VDD = 1.2
 STEP = 1e-9
@@ -65,3 +65,39 @@ def test_start_pulses_rise_before_each_start():
     text = start_pulses([1e-6, 3e-6])
     assert text.count("{vdd}") == 4
     assert "9.7500e-07 0" in text and "2.9760e-06 {vdd}" in text
+
+
+#------------------------------------------------------------------------------
+# Per-read constant
+#------------------------------------------------------------------------------
+
+def converted(fraction, gain_add, gain_subtract, add, subtract, vr=0.4):
+    """Both passes of one input with the given read gains and constants."""
+    residues, codes = [], []
+    for _ in range(2):
+        residue, code = fraction * vr - vr / 2, 0
+        for bit in range(1, 11):
+            residues.append(residue)
+            decision = int(residue > 0)
+            code = (code << 1) | decision
+            if bit < 10:
+                share = vr / 2 ** (bit + 1)
+                residue += (-gain_subtract * share + subtract) if decision else (gain_add * share + add)
+        codes.append(code)
+    return Conversion(fraction, codes[0], 0, codes[0], codes[1], np.array(residues), 0.0, 0.0)
+
+
+def test_read_constants_are_recovered():
+    conversions = [converted(fraction, 0.999, 1.002, -31e-6, -49e-6)
+                   for fraction in (1 / 3, 0.75)]
+    reads = read_constants(conversions)
+    assert reads.reads == 36
+    assert reads.gain_add == pytest.approx(0.999, abs=1e-9)
+    assert reads.gain_subtract == pytest.approx(1.002, abs=1e-9)
+    assert reads.add == pytest.approx(-31e-6, abs=1e-12)
+    assert reads.subtract == pytest.approx(-49e-6, abs=1e-12)
+
+
+def test_reads_of_one_sign_fail():
+    with pytest.raises(SimulationError):
+        read_constants([converted(0.999, 1.0, 1.0, 0.0, 0.0)])

@@ -30,7 +30,7 @@ Aseq [seq_d seq_start seq_pd seq_clk]
 + seq_logic
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/sequencer_cosim.vvp"]
 
-* Logic levels out
+* Logic levels out, with the 150 ps edges of the sequencer's standard cells
 Aseq_out
 + [seq_code_9 seq_code_8 seq_code_7 seq_code_6 seq_code_5 seq_code_4 seq_code_3
 + seq_code_2 seq_code_1 seq_code_0 seq_dout_10 seq_dout_9 seq_dout_8 seq_dout_7
@@ -56,4 +56,4 @@ Aseq_out
 + controls_12 controls_11 controls_10 controls_9 controls_8 controls_7
 + controls_6 controls_5 controls_4 controls_3 controls_2 controls_1 controls_0]
 + seq_out
-.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=150p t_fall=150p

@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 from model.controls import CONTROLS  # noqa: E402
 
 RULE = "=" * 78
-EDGE_NS = 1.0
+# Edges of the sequencer's standard cells, which drive the gate drivers
+EDGE_NS = 0.15
 PERIOD_NS = 100.0
 RTL = ["rtl/release_sync.sv", "rtl/sequencer_core.sv", "rtl/sequencer.sv"]
 
@@ -75,8 +76,8 @@ def waveform(rows, level):
         value = level(released, controls)
         if value != state:
             high = "{vdd}"
-            points.append(f"{time:.1f}n {high if state else 0}")
-            points.append(f"{time + EDGE_NS:.1f}n {0 if state else high}")
+            points.append(f"{time:.2f}n {high if state else 0}")
+            points.append(f"{time + EDGE_NS:.2f}n {0 if state else high}")
             state = value
     return points
 
@@ -124,8 +125,8 @@ def main():
              f"* sample_ns = {sample_time(rows):.0f}",
              f"* strobes_ns = {' '.join(f'{time:.0f}' for time in strobes)}",
              ""]
-    lines += source_lines("pd", "pd", ["0 {vdd}", f"{RELEASE_NS:.1f}n {{vdd}}",
-                                       f"{RELEASE_NS + EDGE_NS:.1f}n 0"])
+    lines += source_lines("pd", "pd", ["0 {vdd}", f"{RELEASE_NS:.2f}n {{vdd}}",
+                                       f"{RELEASE_NS + EDGE_NS:.2f}n 0"])
     lines += source_lines("released", "released", waveform(rows, lambda released, _: released))
     for index, name in enumerate(CONTROLS):
         lines += source_lines(f"logic_{name}", f"logic_{name}",

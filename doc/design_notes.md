@@ -827,3 +827,80 @@ through TMPDIR. The two cells built side by side afterwards without the
 error, and in the CI run of commit a8e0d57 the planted fault
 miller_capacitor_small built and was caught by the read-loop phase margin
 (41.0 deg at ff_hot against 60).
+
+## 39. The read constant followed the logic's edge rate
+
+Every bench had driven the gate drivers' logic inputs with 1 ns ramps, the
+step bench through its PWL sources and the conversions through the XSPICE
+bridge's default. The sequencer's standard cells give edges of about
+150 ps. With 150 ps edges and the comparator on out, as the top level has
+it, the step bench gave step_uv = -98.3 uV at tt and -105.0 uV at ff_hot,
+against -40.4 and -29.8 uV in CI with 1 ns edges and a 40 fF load. The
+table gives the step bench runs at tt that located the cause (signoff sim,
+op-amp and halver extracted, mismatch samples left out).
+
+| Run at tt | step_uv (uV) |
+|---|---|
+| 40 fF in place of the comparator, 1 ns edges (CI) | -40.4 |
+| 40 fF in place of the comparator, 150 ps edges | -87.8 |
+| Comparator, 1 ns edges | -47.9 |
+| Comparator, 150 ps edges | -98.3 |
+| Same, strobe 5 ns late, comp_zero 5 ns late, or no strobe | -97.9, -98.8, -98.2 |
+| Same, zero_g, mid_reset, zero_inn and zero_loop with 1 ns edges | -12.4 |
+| Same, the holders' controls with 1 ns edges | -73.5 |
+| Same, the pairs' read or halving controls with 1 ns edges | -98.4, -99.6 |
+| Same, zero_g alone with 1 ns edges | -95.0 |
+| Same, mid_reset alone with 1 ns edges | -121.5 |
+| Same, zero_inn alone with 1 ns edges | +164.1 |
+| Same, zero_loop alone with 1 ns edges | -10.5 |
+
+Cause. zero_inn, zero_loop and mid_reset all open at c0a and end the
+auto-zero. Which of zero_inn and zero_loop opens first was decided within a
+nanosecond by the logic's edge rate and the drivers' loads, and the charge
+left on inn followed that order. The comparator's strobe and auto-zero
+edges do not take part.
+
+Fix. zero_loop has a driver of its own, gate_driver_late, whose two slow
+inverters put both its edges about 2 ns after the plain driver's (2.0, 2.8
+and 1.7 ns at tt, ss 1.08 V -20 C and ff 1.32 V 85 C in a plain ngspice run
+of the driver with 8 fF loads). Moving zero_loop's PWL edges 1, 2 or 5 ns
+later gave -11.1, -10.8 and -10.2 uV at tt, so the margin does not set d.
+mid_reset stays on zero_inn's edge. Moved 2 ns later with zero_loop, it
+gave -36.7 uV at tt and -67.8 uV at ff_hot, and the other orders of the
+three were worse (zero_inn 2 ns and zero_loop 4 ns late gave +71.2 and
++569 uV, zero_loop 2 ns and mid_reset 4 ns late -44.8 and -72.5 uV). With
+the driver the step bench gave -10.6 uV at tt and -35.8 uV at ff_hot.
+
+The rest at ff_hot came from the park gates. With the park controls alone
+back on 1 ns edges, ff_hot gave +12.2 uV, and the other holder controls
+moved it by 1 uV at most. The park dummies XP4DP and XP5DP were sized on
+the step bench with 150 ps edges. The table gives the runs.
+
+| Park dummy width (um) | step_uv at tt (uV) | step_uv at ff_hot (uV) |
+|---|---|---|
+| 1.6 | | -356.5 |
+| 2.0 | -10.6 | -35.8 |
+| 2.03 | +8.6 | -11.7 |
+| 2.05 | +20.8 | +4.3 |
+| 2.2 | | +124.5 |
+| 2.4 | +243.4 | +284.9 |
+| 2.8 | | +605.6 |
+
+The dummies are now 2.03 um. d moves by 0.6 to 0.8 uV per nm of their
+width there, so their mismatch belongs to step_constant_mismatch, which samples
+it. Three more changes came with the fix. The step bench now holds the whole
+adc_core, comparator included, the step bench's controls and the
+conversions' bridge have 150 ps edges, and convert_third fits the per-read
+constant to its own residues (read_constant_uv, the row
+convert_step_constant).
+
+convert_third with the fix converted 1/3 to 342 at tt and 343 at ff_hot
+(signoff sim). Its fit gave +35.3 uV for adds and +13.7 uV for subtracts at
+tt and +4.8 and -8.0 uV at ff_hot. With half-width park dummies it had
+given +13.3 and -6.3 uV at tt. The conversion's figure at tt thus lies about
+25 uV above the step bench's, and reading the residues 1 ns before each
+strobe instead of 2 ns before its end moved the fit by under 1 uV. No park
+dummy width brings both benches within 20 uV at both corners, since the
+conversion at tt needs the dummies about 23 nm narrower than the step bench
+at ff_hot allows. The cause of the difference is not located, and
+convert_step_constant stays open at tt.
