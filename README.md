@@ -41,7 +41,9 @@ The switch sequence is given in doc/sequence.md, the design failures met so
 far in doc/design_notes.md and the review findings in doc/design_review.rst.
 cells/drivers.spice is written by scripts/make_drivers.py, and the controls
 of the step bench (benches/step/step_controls.inc) by
-benches/step/write_controls.py from the sequencer's own trace.
+benches/step/write_controls.py from the sequencer's own trace. The step
+bench and the conversions drive the gate drivers' logic inputs with 150 ps
+edges, as the sequencer's standard cells do.
 
 ## 2. Layout
 

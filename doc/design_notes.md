@@ -886,10 +886,10 @@ the step bench with 150 ps edges. The table gives the runs.
 | 2.4 | +243.4 | +284.9 |
 | 2.8 | | +605.6 |
 
-The dummies are now 2.03 um. d moves by 0.6 to 0.8 uV per nm of their
-width there, so their mismatch belongs to step_constant_mismatch, which samples
-it. Three more changes came with the fix. The step bench now holds the whole
-adc_core, comparator included, the step bench's controls and the
+The dummies are now 2.03 um. d moves by 0.6 to 0.8 uV per nm of their width
+there, so their mismatch belongs to step_constant_mismatch, which samples
+it. Three more changes came with the fix. The step bench now holds the
+whole adc_core, comparator included, the step bench's controls and the
 conversions' bridge have 150 ps edges, and convert_third fits the per-read
 constant to its own residues (read_constant_uv, the row
 convert_step_constant).
@@ -897,10 +897,18 @@ convert_step_constant).
 convert_third with the fix converted 1/3 to 342 at tt and 343 at ff_hot
 (signoff sim). Its fit gave +35.3 uV for adds and +13.7 uV for subtracts at
 tt and +4.8 and -8.0 uV at ff_hot. With half-width park dummies it had
-given +13.3 and -6.3 uV at tt. The conversion's figure at tt thus lies about
-25 uV above the step bench's, and reading the residues 1 ns before each
-strobe instead of 2 ns before its end moved the fit by under 1 uV. No park
-dummy width brings both benches within 20 uV at both corners, since the
-conversion at tt needs the dummies about 23 nm narrower than the step bench
-at ff_hot allows. The cause of the difference is not located, and
-convert_step_constant stays open at tt.
+given +13.3 and -6.3 uV at tt. Reading the residues 1 ns before each strobe
+instead of 2 ns before its end moved the fit by under 1 uV.
+
+The same fit applied to the step bench's own residues at tt gives +27.2 uV
+for adds and +16.2 uV for subtracts, and +2.7 and -18.7 uV at ff_hot, so
+the two benches agree within 11 uV and the difference from step_uv lies in
+the step bench's figure. model.step fits one halving offset c, of one sign
+on both pairs. On the step bench's waves at tt, the halved references of
+bits 8 to 10 lie 2.6 to 5.8 uV above ref_gain Vr/2^k on the positive pair
+and 20.5 to 23.2 uV below it on the negative pair, so each sign of read
+carries its own offset, and step_uv at +8.6 uV lies between them. The model
+takes the same single offset. convert_step_constant, which judges the
+larger of the two, stays open at tt. No park dummy width brings it within
+20 uV at tt while step_uv stays within 20 uV at ff_hot, because the
+conversion at tt needs the dummies about 23 nm narrower.
