@@ -67,54 +67,62 @@ between the rows, so every top plate has the same switches and route.
 
 ## 3. Results
 
-Every figure of this section comes from the CI run of commit a8e0d57 on a
+The figures of this section come from the CI run of commit 7a7449f on a
 clean clone, with the extractions of the op-amp and the halver and every
-other cell on its schematic. The converter converts at tt within 1 LSB of
-the ideal codes on the seven inputs, and the model with the step bench's
-terms agrees with it within 1 LSB. The code of 1/3 is within 1 LSB at tt
-and ff_hot, and the model's DNL with the worst of 30 sampled pair ratios is
-0.64 LSB at tt and 0.41 LSB at ff_hot. Power-down current is 0.59 uA at
-ff_hot, and the comparator's threshold offset after auto-zero stays within
-0.2 mV at every corner with mismatch.
+other cell on its schematic. That run had not yet reached the step bench's
+mismatch seeds, the hold bench and the planted faults when this section was
+written, so the hold bench's figures and the seed that stopped come from the
+CI run of commit 9b49e1b, whose circuits and benches are the same. The
+converter converts at tt within 1 LSB of the ideal codes on the seven
+inputs, and the model with the step bench's terms agrees with it within 1
+LSB. The code of 1/3 is within 1 LSB at tt and 2 LSB at ff_hot. The step
+bench gives a per-read constant of +8.6 uV at tt and -11.7 uV at ff_hot, and
+the model's DNL with the worst of 30 sampled pair ratios is 0.77 LSB at tt
+and 0.52 LSB at ff_hot. Power-down current is 0.61 uA at ff_hot, and the
+comparator's threshold offset after auto-zero stays within 0.2 mV at every
+corner with mismatch.
 
-Five results are still outside the specification's limits. At ss_cold the
-transmission gates at 0.5 to 0.7 V are too slow, so the read and the pair
-loading fail there (doc/design_notes.md sections 21 and 23). The drawn
-halver's wiring on G and the larger replica that restores the read gain put
-the per-read constant d at -40.4 uV at tt and -29.8 uV at ff_hot, against
-20 uV (sections 33 and 35). With mismatch, d spreads by 15 uV about that
-mean (section 26). Leakage into the held read nodes drifts d by more than
-its 4 uV share (sections 29 and 34).
+Four results are still outside their limits. At ss_cold the transmission
+gates at 0.5 to 0.7 V are too slow, so the read and the pair loading fail
+there (doc/design_notes.md sections 21 and 23). The per-read constant
+fitted to the conversion's own residues is +35.3 uV for adds at tt, against
+20 uV, because the two pairs' halved references carry offsets of opposite
+sign that the step bench's single figure averages (section 39). One of the
+30 mismatch seeds of the step bench stops on a time step too small, so the
+mismatch row has no figure. Leakage into the held read nodes drifts d by
+more than its 4 uV share (sections 29 and 34).
 
 The table gives each figure of that run with its limit and bench.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Constant per read, d plus halving offset (uV) | -40.4 | 24319 | -29.8 | within 20 | step |
-| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | -86.4 | | | within 20 | step |
-| Drift of d from leakage over the hold times (uV) | 7.4 | 41.8 | 73.6 | at most 4 | hold_leakage |
-| Pair asymmetry | +2.2e-5 | -9.4e-2 | +2.6e-4 | within 3e-4 | halving |
-| Share of a halving left after 45 ns | 1.3e-5 | 1.1e-4 | 5.1e-6 | at most 1e-4 | halving |
-| Largest code error of the seven inputs (LSB) | 1 | | | at most 3 | convert_seven |
-| Code error of 1/3 (LSB) | 0 | 61 | 1 | at most 3 | convert_third |
-| Model against transistors, seven inputs (LSB) | 1 | | | at most 1 | convert_seven |
-| Model against transistors, 1/3 (LSB) | 1 | 109 | 0 | at most 1 | convert_third |
-| Wake error (LSB) | 0 | 2 | 0 | at most 2 | wake |
-| DNL, model with sampled pair ratios (LSB) | 0.64 | 549 | 0.41 | at most 0.9 | model_dnl |
+| Constant per read, d plus halving offset (uV) | +8.6 | 23337 | -11.7 | within 20 | step |
+| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | no figure, one seed stopped | | | within 20 | step |
+| Constant per read fitted to the conversion of 1/3, larger of adds and subtracts (uV) | +35.3 | 6922 | -8.0 | within 20 | convert_third |
+| Drift of d from leakage over the hold times (uV) | 7.4 | | 73.5 | at most 4 | hold_leakage |
+| Pair asymmetry | +2.2e-05 | -9.4e-02 | +2.6e-04 | within 3e-4 | halving |
+| Share of a halving left after 45 ns | 1.3e-05 | 1.1e-04 | 5.1e-06 | at most 1e-4 | halving |
+| Largest code error of the seven inputs (LSB) | 1 |  |  | at most 3 | convert_seven |
+| Code error of 1/3 (LSB) | 1 | 64 | 2 | at most 3 | convert_third |
+| Model against transistors, seven inputs (LSB) | 1 |  |  | at most 1 | convert_seven |
+| Model against transistors, 1/3 (LSB) | 0 | 106 | 1 | at most 1 | convert_third |
+| Wake error (LSB) | 0 | 1 | 0 | at most 2 | wake |
+| DNL, model with sampled pair ratios (LSB) | 0.77 | 544 | 0.52 | at most 0.9 | model_dnl |
 | Op-amp gain (dB) | 102.0 | 103.7 | 89.6 | at least 80 | opamp_ac |
 | Read-loop phase margin (deg) | 79.8 | 79.2 | 70.6 | at least 60 | opamp_loop |
 | Comparator offset, abs(mean) + 3 sigma of 30 mismatch seeds (mV) | 0.076 | 0.093 | 0.161 | at most 0.2 | comp_offset |
-| Active power (mW) | 0.39 | | | at most 1.0 | power |
-| Power-down current (uA) | | | 0.59 | at most 2 | pd_current |
+| Active power (mW) | 0.39 |  |  | at most 1.0 | power |
+| Power-down current (uA) |  |  | 0.61 | at most 2 | pd_current |
 | LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-The run took 77 minutes on eight cores, against an aim of 30. The step bench
-takes 4 to 10 minutes of one core and runs 40 times (three corners, 30
-mismatch seeds and once inside each of the seven model benches), and each
-two-pass conversion takes 18 to 25 minutes of one core with the machine
-loaded, 17 of them in all. A coarser time step would have saved a third of a
-conversion but moved its residues by 25 to 33 uV and changed a code (section
-24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
+The CI run of commit 9b49e1b took 91 minutes on eight cores, two of which
+ran other simulations throughout, against an aim of 30. The step bench takes
+10 to 15 minutes of one core and runs 40 times (three corners, 30 mismatch
+seeds and once inside each of the seven model benches), and each two-pass
+conversion takes about 25 minutes of one core with the machine loaded, 17 of
+them in all. A coarser time step would have saved a third of a conversion
+but moved its residues by 25 to 33 uV and changed a code (section 24). The
+run of 9b49e1b ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
 opamp. The planted layout fault, CB drawn 0.2 um short, moves the pair
 asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
 signoff judges the whole row, which already fails at ss_cold, so CI cannot
