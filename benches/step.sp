@@ -27,9 +27,9 @@ Cin    vin     0       1p
 *------------------------------------------------------------------------------
 * Converter
 *------------------------------------------------------------------------------
-* The whole analog core, comparator included, since its strobe and auto-zero
-* edges fall on the edges at which the read switches and the parked holder
-* open. Its decisions are not fed back, as the controls follow a fixed pattern.
+* The whole analog core, comparator included, so that out carries the load
+* and the edges of the top level. Its decisions are not fed back, as the
+* controls follow a fixed pattern.
 .include $ROOT/cells/adc.spice
 
 Xadc vdd 0 vddd vin vcm vrefp pd released decision

@@ -190,9 +190,9 @@ def read_constants(conversions, vr=VREFP - VCM):
 
     A parked residue comes back whole here. The step bench puts its residue
     gain within 1e-4 of one, which moves a constant by a few uV at most on
-    the residues of a conversion. The constants hold every charge that a
-    read leaves on the network, the halvings' offset included, as the step
-    bench's step_uv does.
+    the residues of a conversion. Each constant holds every charge that a
+    read of its sign leaves on the network, with the offset of the pair that
+    it reads, where the step bench's step_uv takes one offset for both pairs.
     """
     rows, targets = [], []
     for conversion in conversions:
