@@ -25,7 +25,7 @@ Vbreak ret    inn    dc 0 ac 1
 Ibreak 0      inn    dc 0 ac 0
 
 *------------------------------------------------------------------------------
-* Read network
+* Stand-in read network
 *------------------------------------------------------------------------------
 * out to the holder bottom plate
 XNho   out    vdd    hbot   0    sg13_lv_nmos w=1u l=0.13u

@@ -10,10 +10,11 @@ Findings R1 to R12 came from the first review and S1 to S4 from the second.
 T1 to T6 came from the waveforms of the convert_third run at tt, the first
 transistor conversion, and T7 to T12 from a review of revision 3 of the
 plan. The fixes in the T rows are those of revision 3. M1 came from the
-comparator's mismatch runs at every corner. The table below gives
-each failing case with its severity, the fix, and the run that covers it. A
-figure names the run that made it. Where a run has no result in the table,
-none is recorded yet.
+comparator's mismatch runs at every corner, E1 from the step bench with 150
+ps control edges and E2 from runs of the whole converter. The table below
+gives each failing case with its severity, the fix, and the run that covers
+it. A figure names the run that made it. Where a run has no result in the
+table, none is recorded yet.
 
 .. list-table::
    :header-rows: 1
@@ -278,6 +279,12 @@ none is recorded yet.
      - Serious
      - zero_loop opens 2 ns after zero_inn, park dummies 2.03 um (notes 39).
      - The step bench gives +8.6 and -11.7 uV (signoff sim).
+   * - E2
+     - Read-loop margin, wake at ss_cold and crossings were judged on
+       benches without the read network or continuous operation.
+     - Serious
+     - Given as failing in the README and pending (notes 40).
+     - None yet on the converter itself.
 
 2. Mismatch Ramps
 =================

@@ -45,6 +45,9 @@ benches/step/write_controls.py from the sequencer's own trace. The step
 bench and the conversions drive the gate drivers' logic inputs with 150 ps
 edges, as the sequencer's standard cells do.
 
+The converter takes vcm = 0.5 V and vrefp = 0.9 V, so Vr = 0.4 V and one
+LSB is 0.39 mV.
+
 ## 2. Layout
 
 The op-amp and the halver are drawn by one KLayout script each, which
@@ -72,19 +75,29 @@ clean clone, with the extractions of the op-amp and the halver and every
 other cell on its schematic. That run had not yet reached the step bench's
 mismatch seeds, the hold bench and the planted faults when this section was
 written, so the hold bench's figures and the seed that stopped come from the
-CI run of commit 9b49e1b, whose circuits and benches are the same. The
-converter converts at tt within 1 LSB of the ideal codes on the seven
-inputs, and the model with the step bench's terms agrees with it within 1
-LSB. The code of 1/3 is within 1 LSB at tt and 2 LSB at ff_hot. The step
-bench gives a per-read constant of +8.6 uV at tt and -11.7 uV at ff_hot, and
-the model's DNL with the worst of 30 sampled pair ratios is 0.77 LSB at tt
-and 0.52 LSB at ff_hot. Power-down current is 0.61 uA at ff_hot, and the
-comparator's threshold offset after auto-zero stays within 0.2 mV at every
-corner with mismatch.
+CI run of commit 9b49e1b, whose circuits and benches are the same. The step
+bench, the model's benches and the conversions drive the gate drivers with
+150 ps edges. The converter converts at tt within 1 LSB of the ideal codes
+on the seven inputs, and the model with the step bench's terms agrees with
+it within 1 LSB. The code of 1/3 is within 1 LSB at tt and 2 LSB at ff_hot.
+The step bench gives a per-read constant of +8.6 uV at tt and -11.7 uV at
+ff_hot, and the model's DNL with the worst of 30 sampled pair ratios is 0.77
+LSB at tt and 0.52 LSB at ff_hot. Power-down current is 0.61 uA at ff_hot,
+and the comparator's threshold offset after auto-zero stays within 0.2 mV at
+every corner with mismatch.
 
-Four results are still outside their limits. At ss_cold the transmission
+Six results are still outside their limits. At ss_cold the transmission
 gates at 0.5 to 0.7 V are too slow, so the read and the pair loading fail
-there (doc/design_notes.md sections 21 and 23). The per-read constant
+there (doc/design_notes.md sections 21 and 23). The wake row fails at
+ss_cold for the same cause. The wake bench compares two conversions that
+are both the first after release and start from the same charge, so they
+agree there, but with the read broken a conversion in continuous operation
+lands far more than 2 LSB from the first one after release. The read loop's
+phase margin is below 60 degrees on the converter's own read network at tt
+with out near 0.7 V, at ss_cold and at tt, 1.08 V and -20 C. The opamp_loop
+bench closes the loop through a stand-in network without the read path's
+gate resistance and strays, so its figures are not quoted, and no bench
+breaks the loop inside the read network yet. The per-read constant
 fitted to the conversion's own residues is +35.3 uV for adds at tt, against
 20 uV, because the two pairs' halved references carry offsets of opposite
 sign that the step bench's single figure averages (section 39). One of the
@@ -106,10 +119,10 @@ The table gives each figure of that run with its limit and bench.
 | Code error of 1/3 (LSB) | 1 | 64 | 2 | at most 3 | convert_third |
 | Model against transistors, seven inputs (LSB) | 1 |  |  | at most 1 | convert_seven |
 | Model against transistors, 1/3 (LSB) | 0 | 106 | 1 | at most 1 | convert_third |
-| Wake error (LSB) | 0 | 1 | 0 | at most 2 | wake |
+| Wake error (LSB) | 0 | fails, see above | 0 | at most 2 | wake |
 | DNL, model with sampled pair ratios (LSB) | 0.77 | 544 | 0.52 | at most 0.9 | model_dnl |
 | Op-amp gain (dB) | 102.0 | 103.7 | 89.6 | at least 80 | opamp_ac |
-| Read-loop phase margin (deg) | 79.8 | 79.2 | 70.6 | at least 60 | opamp_loop |
+| Read-loop phase margin (deg) | fails, see above | fails, see above | | at least 60 | none on the read network |
 | Comparator offset, abs(mean) + 3 sigma of 30 mismatch seeds (mV) | 0.076 | 0.093 | 0.161 | at most 0.2 | comp_offset |
 | Active power (mW) | 0.39 |  |  | at most 1.0 | power |
 | Power-down current (uA) |  |  | 0.61 | at most 2 | pd_current |

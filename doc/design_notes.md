@@ -419,7 +419,8 @@ met on the way.
   degrees at tt, ss_cold and ff_hot). Removing groups of extracted
   capacitors at tt put 1.6 degrees in the device junctions, 2.7 in the
   foldl and foldr wiring, 1.9 in mirror, topl and topr, 1.0 in boost and
-  0.8 in out1. Every corner still has more than 60 degrees.
+  0.8 in out1. Every corner still has more than 60 degrees on that bench,
+  which closes the loop through a stand-in network (section 40).
 
 The planted fault that shrinks the Miller capacitor now changes the drawn
 capacitor as well, since the row simulates the extraction. A patched copy
@@ -577,6 +578,11 @@ Of the 15.1 uV that the drawn op-amp added to d at ff_hot (section 31),
 scratch runs put 3.5 uV in the extracted wiring capacitors. The couplings of
 inn and the dummies at the ends of the foldl rows are not the cause, and the
 rest is not located.
+
+The target runs block benches only, and tt at -20 C and 1.08 V is not among
+its corners, so no conversion was run at a crossing. Conversions of the
+whole converter run outside it miss the wake row at tt, -20 C, 1.08 V and
+the code of 1/3 at ff, 85 C, 1.08 V.
 
 ## 33. The drawn halver moved d at tt
 
@@ -912,3 +918,30 @@ takes the same single offset. convert_step_constant, which judges the
 larger of the two, stays open at tt. No park dummy width brings it within
 20 uV at tt while step_uv stays within 20 uV at ff_hot, because the
 conversion at tt needs the dummies about 23 nm narrower.
+
+## 40. Three results that the benches could not show
+
+The README had given two rows as met that fail on the converter itself, and
+the crossing runs held no conversion. Each came from a bench that leaves out
+what sets the figure. The failures below were found in runs of the whole
+converter outside the project's benches, and the project has no bench of
+them yet.
+
+- The read-loop phase margin came from opamp_loop, which closes the loop
+  through a stand-in network. The read path's transmission gates, dummies,
+  holder strays and the extracted halver's wiring put a pole near the
+  crossover, and broken inside the converter's own read network the margin
+  is below 60 degrees at tt with out near 0.7 V, at ss_cold and at tt,
+  1.08 V, -20 C.
+- The wake bench compares two conversions that are both the first after
+  release and start from the same charge, so they agree even where the
+  read does not work. At ss_cold a conversion in continuous operation lands
+  far more than 2 LSB from the first one after release.
+- make crossings runs block benches only (section 32), so no conversion was
+  run at a crossing.
+
+Fix. The README now gives the read-loop margin and the wake row at ss_cold
+as failing, signoff/pending holds them as read_loop_margin and
+wake_steady_state, and the corner_crossings row says that no conversion
+was run at a crossing. A bench on the real read network, a wake bench that
+follows earlier conversions and conversions at the crossings are not built.
