@@ -70,21 +70,18 @@ between the rows, so every top plate has the same switches and route.
 
 ## 3. Results
 
-The figures of this section come from the CI run of commit 7a7449f on a
+The figures of this section come from the CI run of commit d53f446 on a
 clean clone, with the extractions of the op-amp and the halver and every
-other cell on its schematic. That run had not yet reached the step bench's
-mismatch seeds, the hold bench and the planted faults when this section was
-written, so the hold bench's figures and the seed that stopped come from the
-CI run of commit 9b49e1b, whose circuits and benches are the same. The step
-bench, the model's benches and the conversions drive the gate drivers with
-150 ps edges. The converter converts at tt within 1 LSB of the ideal codes
-on the seven inputs, and the model with the step bench's terms agrees with
-it within 1 LSB. The code of 1/3 is within 1 LSB at tt and 2 LSB at ff_hot.
-The step bench gives a per-read constant of +8.6 uV at tt and -11.7 uV at
-ff_hot, and the model's DNL with the worst of 30 sampled pair ratios is 0.77
-LSB at tt and 0.52 LSB at ff_hot. Power-down current is 0.61 uA at ff_hot,
-and the comparator's threshold offset after auto-zero stays within 0.2 mV at
-every corner with mismatch.
+other cell on its schematic. The step bench, the model's benches and the
+conversions drive the gate drivers with 150 ps edges. The converter converts
+at tt within 1 LSB of the ideal codes on the seven inputs, and the model
+with the step bench's terms agrees with it within 1 LSB. The code of 1/3 is
+within 1 LSB at tt and 2 LSB at ff_hot. The step bench gives a per-read
+constant of +8.6 uV at tt and -11.7 uV at ff_hot, and the model's DNL with
+the worst of 30 sampled pair ratios is 0.77 LSB at tt and 0.52 LSB at
+ff_hot. Power-down current is 0.61 uA at ff_hot, and the comparator's
+threshold offset after auto-zero stays within 0.2 mV at every corner with
+mismatch.
 
 Six results are still outside their limits. At ss_cold the transmission
 gates at 0.5 to 0.7 V are too slow, so the read and the pair loading fail
@@ -128,14 +125,13 @@ The table gives each figure of that run with its limit and bench.
 | Power-down current (uA) |  |  | 0.61 | at most 2 | pd_current |
 | LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-The CI run of commit 9b49e1b took 91 minutes on eight cores, two of which
-ran other simulations throughout, against an aim of 30. The step bench takes
-10 to 15 minutes of one core and runs 40 times (three corners, 30 mismatch
-seeds and once inside each of the seven model benches), and each two-pass
-conversion takes about 25 minutes of one core with the machine loaded, 17 of
-them in all. A coarser time step would have saved a third of a conversion
-but moved its residues by 25 to 33 uV and changed a code (section 24). The
-run of 9b49e1b ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
+That CI run took 133 minutes on eight cores against an aim of 30. The step
+bench takes 9 to 19 minutes of one core and runs 40 times (three corners, 30
+mismatch seeds and once inside each of the seven model benches), and each
+two-pass conversion of convert_seven and convert_third takes 30 to 32
+minutes of one core. A coarser time step would have saved a third of a
+conversion but moved its residues by 25 to 33 uV and changed a code (section
+24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
 opamp. The planted layout fault, CB drawn 0.2 um short, moves the pair
 asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
 signoff judges the whole row, which already fails at ss_cold, so CI cannot
