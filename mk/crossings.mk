@@ -3,12 +3,14 @@
 #==============================================================================
 
 CROSSINGS         := ss_cold_typical_passives ss_hot_low_supply ff_hot_low_supply \
-                     ff_hot_wcs_passives ss_cold_bcs_passives
+                     ff_hot_wcs_passives ss_cold_bcs_passives tt_cold_low_supply
 CROSSING_BENCHES  := opamp_ac opamp_zero_loop vg_loop bias_start preamp_loop comp_speed \
                      switch_resistance halving step
 CROSSING_BUILD    := build/crossings
+CONVERSION_CORNERS := tt_cold_low_supply ff_hot_low_supply
+CONVERSION_BENCHES := wake convert_third
 
-.PHONY: crossings
+.PHONY: crossings crossing_conversions
 
 # Outside CI: about 25 minutes of one core, most of it the step bench.
 # --samples 0 keeps the step bench's mismatch row from running 30 samples at
@@ -30,5 +32,25 @@ crossings: build
 	    if [ $$status -ne 0 ] && ! grep -q "^row [a-z0-9_]*, missed[ :]" $$log; then made=no; fi; \
 	    if [ $$made = no ]; then echo "$$bench at $$corner: the run failed"; failed=1; fi; \
 	  done; \
+	done; \
+	exit $$failed
+
+# Outside CI: about an hour of two cores at each corner. wake and
+# convert_third share their run of 1/3, so both corners go side by side.
+crossing_conversions: build
+	@mkdir -p $(CROSSING_BUILD)
+	@for corner in $(CONVERSION_CORNERS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $(CONVERSION_BENCHES) --corner $$corner -j 2 \
+	    --out $(CROSSING_BUILD)/conversions.$$corner > $(CROSSING_BUILD)/conversions.$$corner.txt 2>&1 & \
+	done; \
+	wait; \
+	failed=0; \
+	for corner in $(CONVERSION_CORNERS); do \
+	  log=$(CROSSING_BUILD)/conversions.$$corner.txt; \
+	  grep -h -e "^row " $$log | sed "s/^/$$corner: /"; \
+	  rows=$$(grep -c -E "^row [a-z0-9_]+, (met|missed)[ :]" $$log); \
+	  if [ $$rows -eq 0 ] || grep "^row " $$log | grep -q -v -E "^row [a-z0-9_]+, (met|missed)[ :]"; then \
+	    echo "conversions at $$corner: the run failed"; failed=1; \
+	  fi; \
 	done; \
 	exit $$failed

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from model import transient
+from model.transient import THIRD, THIRD_CONVERSIONS
 from model.converter import IDEAL, code_of, ramp_linearity
 from model.spice import ROOT, SimulationError, command, corner_deck, deck_body, run
 from model.step import run_step_bench
@@ -23,7 +24,7 @@ THRESHOLD = 0.2e-3
 RATIO_SAMPLES = 30
 CAP_SECTION = re.compile(r"^(\.lib\s+\S*cornerCAP\.lib\s+cap_[a-z]+)\s*$", re.IGNORECASE | re.MULTILINE)
 SEED = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
-SEVEN = [0.25, 1 / 3, 0.5, 2 / 3, 0.75, 0.834, 0.951]
+SEVEN = [0.25, THIRD, 0.5, 2 / 3, 0.75, 0.834, 0.951]
 STEP_FIGURES = ["step_uv", "ref_gain_first", "first_read_a_mv", "first_read_b_mv", "first_read_mv",
                 "fit_rms_uv", "pair_loss_ac"]
 
@@ -209,7 +210,7 @@ def conversions(directory, fractions):
     print_parameters(parameters)
     results = transient.convert_all(fractions, Path(directory) / "convert",
                                     os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                    float(os.environ["SIGNOFF_VDD"]))
+                                    float(os.environ["SIGNOFF_VDD"]), {THIRD: THIRD_CONVERSIONS})
     errors, differences = [], []
     for result in results:
         ideal = code_of(result.fraction)
@@ -237,23 +238,20 @@ def seven(directory):
 
 
 def third(directory):
-    conversions(directory, [1 / 3])
+    conversions(directory, [THIRD])
 
 
 def wake(directory):
-    """A conversion of 1/3 begun 1 us after release against one begun after 5 us."""
-    arguments = (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                 float(os.environ["SIGNOFF_VDD"]))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        early = pool.submit(transient.convert, 1 / 3, Path(directory) / "wake_1us", *arguments,
-                            delay=1e-6)
-        late = pool.submit(transient.convert, 1 / 3, Path(directory) / "wake_5us", *arguments,
-                           delay=5e-6)
-        [first], [steady] = early.result(), late.result()
-    for name, result in (("after 1 us", first), ("after 5 us", steady)):
+    """The first conversion of 1/3 after release against the one that follows it."""
+    first, steady = transient.convert(THIRD, Path(directory) / "wake", os.environ["SIGNOFF_HEADER"],
+                                      os.environ["SIGNOFF_NETLIST"],
+                                      float(os.environ["SIGNOFF_VDD"]), THIRD_CONVERSIONS)
+    for name, result in (("begun 1 us after release", first), ("the next one", steady)):
         print(f"* {name}: code {result.code} (passes {result.code_a} and {result.code_b})")
+    print(f"wake_code = {first.code}")
+    print(f"steady_code = {steady.code}")
     print(f"error_lsb = {abs(first.code - steady.code)}")
-    print(f"transient_s = {max(first.seconds, steady.seconds):.1f}")
+    print(f"transient_s = {first.seconds:.1f}")
 
 
 def eps3(directory):

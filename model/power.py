@@ -4,6 +4,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from model import transient
@@ -183,19 +184,23 @@ def power_down(directory):
 
 
 def active(directory):
-    """Converter supply over one conversion plus the logic over its first 1.2 us.
+    """Converter supply over two conversions of 1/3 plus the logic over its first 1.2 us.
 
     The gate-level sequencer runs alone over its start, setup and first bit,
-    because a whole conversion of it takes the better part of an hour.
+    because a whole conversion of it takes the better part of an hour. Its
+    run and the conversions go on side by side.
     """
     header, netlist = environment_paths()
     vdd = float(os.environ["SIGNOFF_VDD"])
     stop = LOGIC_START + LOGIC_WINDOW
     logic_deck = LOGIC.format(header=header, sequencer=SEQUENCER, start=f"{LOGIC_START:.3e}",
                               stop=f"{stop:.3e}", sequencer_line=sequencer_instance())
-    logic_ua = run(logic_deck, Path(directory) / "logic", ["logic_ua"], timeout=3000)["logic_ua"]
-    [conversion] = transient.convert(1 / 3, Path(directory) / "analog", header, netlist, vdd)
-    analog_ua = conversion.supply_ua
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        logic_job = pool.submit(run, logic_deck, Path(directory) / "logic", ["logic_ua"], 3000)
+        analog_job = pool.submit(transient.convert, transient.THIRD, Path(directory) / "analog",
+                                 header, netlist, vdd, transient.THIRD_CONVERSIONS)
+        logic_ua = logic_job.result()["logic_ua"]
+        analog_ua = analog_job.result()[0].supply_ua
     print(f"analog_ua = {analog_ua:.3f}")
     print(f"logic_ua = {logic_ua:.3f}")
     print(f"active_mw = {vdd * (analog_ua + logic_ua) * 1e-3:.4f}")

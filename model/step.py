@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice import ROOT, SimulationError, corner_deck, deck_body, read_figures, simulate
+from model.spice import ROOT, SimulationError, corner_deck, deck_body, simulate_shared
 
 CONTROLS_FILE = ROOT / "benches" / "step" / "step_controls.inc"
 DECK = ROOT / "benches" / "step.sp"
@@ -198,12 +198,14 @@ def print_figures(result, seconds):
 #------------------------------------------------------------------------------
 
 def run_step_bench(directory):
-    """The step bench at the corner that signoff describes, as the model reads it."""
-    directory = Path(directory)
+    """The step bench at the corner that signoff describes, as the model reads it.
+
+    Every model bench at one corner shares one run of it.
+    """
     body = deck_body(DECK).replace("$ROOT/", f"{ROOT}/")
-    log = simulate(corner_deck("step bench for the model", body), directory, "step")
+    log, folder = simulate_shared(corner_deck("step bench for the model", body), directory, "step")
     schedule = read_schedule(CONTROLS_FILE.read_text())
-    time, waves = read_waves(directory / WAVES)
+    time, waves = read_waves(folder / WAVES)
     result = figures(time, waves, schedule)
     result["step_bench_s"] = seconds_of(log)
     return result

@@ -10,12 +10,17 @@ from pathlib import Path
 import numpy as np
 
 from model.controls import CONTROLS
-from model.spice import ROOT, SimulationError, read_figures, simulate
+from model.spice import ROOT, SimulationError, read_figures, simulate_shared
 
 CLOCK_PERIOD = 100e-9
 CONVERSION_CYCLES = 140
 VCM = 0.5
 VREFP = 0.9
+
+# 1/3 is always converted twice back to back from 1 us after release, so that
+# one run gives the wake code and the steady-state code and serves every bench.
+THIRD = 1 / 3
+THIRD_CONVERSIONS = 2
 
 #------------------------------------------------------------------------------
 # Deck
@@ -25,7 +30,7 @@ BENCH = """top-level conversion
 .include {header}
 .include {netlist}
 .include {root}/cells/adc.spice
-.include {cosim}
+.include cosim_instance.inc
 
 * supplies and references through their source impedance
 Vdd    vdd     0       {{vdd}}
@@ -79,14 +84,12 @@ class Conversion:
     supply_ua:  float
 
 
-def cosim_include(directory):
+def cosim_include():
     """The sequencer's d_cosim lines with the compiled RTL found from any folder."""
     text = (ROOT / "benches" / "seq" / "cosim_instance.inc").read_text()
     if "$ROOT/" not in text:
         raise SimulationError("cosim_instance.inc does not name the project root as $ROOT")
-    path = Path(directory) / "cosim_instance.inc"
-    path.write_text(text.replace("$ROOT/", f"{ROOT}/"))
-    return path
+    return text.replace("$ROOT/", f"{ROOT}/")
 
 
 def control_ports():
@@ -103,8 +106,7 @@ def start_pulses(starts):
     return " ".join(points)
 
 
-def deck(fraction, directory, header, netlist, conversions=1, delay=1e-6, pd_release=200e-9,
-         power_up=False):
+def deck(fraction, header, netlist, conversions=1, delay=1e-6, pd_release=200e-9, power_up=False):
     """Releases pd, starts a conversion after the delay and the next ones back to back.
 
     With power_up the transient starts from every node at 0 V with pd high, as
@@ -114,12 +116,11 @@ def deck(fraction, directory, header, netlist, conversions=1, delay=1e-6, pd_rel
               for index in range(conversions)]
     stop = starts[-1] + CONVERSION_CYCLES * CLOCK_PERIOD
     return BENCH.format(
-        header=header, netlist=netlist, root=ROOT, cosim=cosim_include(directory),
-        controls=control_ports(),
+        header=header, netlist=netlist, root=ROOT, controls=control_ports(),
         vrefp=VREFP, vcm=VCM, vin=VCM + fraction * (VREFP - VCM),
         pd_release=pd_release, pd_edge=pd_release + 1e-9,
         start_pulses=start_pulses(starts), first_start=starts[0],
-        stop=stop, start_mode=" uic" if power_up else "", data=Path(directory) / "waves.txt",
+        stop=stop, start_mode=" uic" if power_up else "", data="waves.txt",
         dout_nodes=" ".join(f"v(dout_{bit})" for bit in range(11)))
 
 
@@ -217,23 +218,27 @@ def read_constants(conversions, vr=VREFP - VCM):
 # Running
 #------------------------------------------------------------------------------
 
-def convert(fraction, directory, header, netlist, vdd, conversions=1, delay=1e-6, timeout=3600):
-    """Conversions of one input on transistors, back to back after a wake-up."""
-    directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
+def convert(fraction, directory, header, netlist, vdd, conversions=1, delay=1e-6, timeout=None):
+    """Conversions of one input on transistors, back to back after a wake-up.
+
+    The run is shared with every other bench that asks for the same
+    conversions at the same corner.
+    """
+    files = {"cosim_instance.inc": cosim_include()}
+    timeout = timeout or 3600 * conversions
 
     # At ss_cold ngspice finds no operating point of the whole converter. The
     # run then starts from a power-up in power-down and says so.
     try:
-        log = simulate(deck(fraction, directory, header, netlist, conversions, delay), directory,
-                       "convert", timeout)
-    except SimulationError:
-        if "operating point could not be simulated" not in (directory / "convert.log").read_text():
+        log, folder = simulate_shared(deck(fraction, header, netlist, conversions, delay),
+                                      directory, "convert", timeout, files)
+    except SimulationError as error:
+        if "operating point could not be simulated" not in error.log:
             raise
         print(f"* input {fraction:.6f}: no operating point, started from a power-up in power-down")
-        log = simulate(deck(fraction, directory, header, netlist, conversions, delay,
-                            power_up=True), directory, "convert", timeout)
-    time, columns = read_waves(directory / "waves.txt", 16)
+        log, folder = simulate_shared(deck(fraction, header, netlist, conversions, delay,
+                                           power_up=True), directory, "convert", timeout, files)
+    time, columns = read_waves(folder / "waves.txt", 16)
     seconds = next((float(line.split("=")[1]) for line in log.splitlines()
                     if "Total analysis time" in line), float("nan"))
     supply_ua = read_figures(log, ["supply_ua"])["supply_ua"]
@@ -241,11 +246,16 @@ def convert(fraction, directory, header, netlist, vdd, conversions=1, delay=1e-6
             for code_a, code_b, dout, code, residues in decode(time, columns, vdd, conversions)]
 
 
-def convert_all(fractions, directory, header, netlist, vdd, workers=None):
-    """One ngspice run for each input, at most `workers` at a time."""
+def convert_all(fractions, directory, header, netlist, vdd, conversions=None, workers=None):
+    """One ngspice run for each input, at most `workers` at a time.
+
+    conversions maps an input to the number of its conversions back to back,
+    one where it is not given. Returns every conversion of every input.
+    """
+    conversions = conversions or {}
     workers = workers or min(len(fractions), int(os.environ.get("CONVERT_WORKERS", "7")))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(convert, fraction, Path(directory) / f"input{index}",
-                            header, netlist, vdd)
+                            header, netlist, vdd, conversions.get(fraction, 1))
                 for index, fraction in enumerate(fractions)]
-        return [job.result()[0] for job in jobs]
+        return [result for job in jobs for result in job.result()]
