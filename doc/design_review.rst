@@ -11,10 +11,10 @@ T1 to T6 came from the waveforms of the convert_third run at tt, the first
 transistor conversion, and T7 to T12 from a review of revision 3 of the
 plan. The fixes in the T rows are those of revision 3. M1 came from the
 comparator's mismatch runs at every corner, E1 from the step bench with 150
-ps control edges and E2 from runs of the whole converter. The table below
-gives each failing case with its severity, the fix, and the run that covers
-it. A figure names the run that made it. Where a run has no result in the
-table, none is recorded yet.
+ps control edges and E2 and E3 from runs of the whole converter. The table
+below gives each failing case with its severity, the fix, and the run that
+covers it. A figure names the run that made it. Where a run has no result in
+the table, none is recorded yet.
 
 .. list-table::
    :header-rows: 1
@@ -285,6 +285,11 @@ table, none is recorded yet.
      - Serious
      - Given as failing in the README and pending (notes 40).
      - None yet on the converter itself.
+   * - E3
+     - The wake bench compared two first conversions after release.
+     - Serious
+     - 1/3 converted twice back to back, and at two crossings (notes 41).
+     - Wake error 0, 92, 1 LSB at tt, ss_cold, ff_hot (signoff sim).
 
 2. Mismatch Ramps
 =================

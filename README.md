@@ -71,9 +71,13 @@ between the rows, so every top plate has the same switches and route.
 ## 3. Results
 
 The figures of this section come from the CI run of commit d53f446 on a
-clean clone, with the extractions of the op-amp and the halver and every
-other cell on its schematic. The step bench, the model's benches and the
-conversions drive the gate drivers with 150 ps edges. The converter converts
+clean clone and, for the four benches that convert (convert_seven,
+convert_third, wake and power), from signoff sim runs of those benches at
+their corners on commit bbc0001. Both hold the extractions of the op-amp and
+the halver with every other cell on its schematic. The step bench, the
+model's benches and the conversions drive the gate drivers with 150 ps
+edges. 1/3 is converted twice back to back from 1 us after release, and
+every row of 1/3 takes both conversions. The converter converts
 at tt within 1 LSB of the ideal codes on the seven inputs, and the model
 with the step bench's terms agrees with it within 1 LSB. The code of 1/3 is
 within 1 LSB at tt and 2 LSB at ff_hot. The step bench gives a per-read
@@ -86,37 +90,38 @@ mismatch.
 Six results are still outside their limits. At ss_cold the transmission
 gates at 0.5 to 0.7 V are too slow, so the read and the pair loading fail
 there (doc/design_notes.md sections 21 and 23). The wake row fails at
-ss_cold for the same cause. The wake bench compares two conversions that
-are both the first after release and start from the same charge, so they
-agree there, but with the read broken a conversion in continuous operation
-lands far more than 2 LSB from the first one after release. The read loop's
-phase margin is below 60 degrees on the converter's own read network at tt
-with out near 0.7 V, at ss_cold and at tt, 1.08 V and -20 C. The opamp_loop
-bench closes the loop through a stand-in network without the read path's
-gate resistance and strays, so its figures are not quoted, and no bench
-breaks the loop inside the read network yet. The per-read constant
-fitted to the conversion's own residues is +35.3 uV for adds at tt, against
-20 uV, because the two pairs' halved references carry offsets of opposite
-sign that the step bench's single figure averages (section 39). One of the
-30 mismatch seeds of the step bench stops on a time step too small, so the
-mismatch row has no figure. Leakage into the held read nodes drifts d by
-more than its 4 uV share (sections 29 and 34).
+ss_cold for the same cause. The wake bench compares the conversion of 1/3
+begun 1 us after release with the one that follows it, and at ss_cold these
+give 405 and 313. The read loop's phase margin is below 60 degrees on the
+converter's own read network at tt with out near 0.7 V, at ss_cold and at
+tt, 1.08 V and -20 C. The opamp_loop bench closes the loop through a
+stand-in network without the read path's gate resistance and strays, so its
+figures are not quoted, and no bench breaks the loop inside the read network
+yet. The per-read constant fitted to the conversions' own residues is +35.5
+uV for adds at tt, against 20 uV, because the two pairs' halved references
+carry offsets of opposite sign that the step bench's single figure averages
+(section 39). One of the 30 mismatch seeds of the step bench stops on a time
+step too small, so the mismatch row has no figure. Leakage into the held
+read nodes drifts d by more than its 4 uV share (sections 29 and 34).
+Outside CI, make crossing_conversions converts 1/3 at tt, 1.08 V and -20 C
+and at ff, 1.08 V and 85 C, where the wake row and the code of 1/3 fail
+(doc/design_notes.md section 41).
 
-The table gives each figure of that run with its limit and bench.
+The table gives each figure of those runs with its limit and bench.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
 | Constant per read, d plus halving offset (uV) | +8.6 | 23337 | -11.7 | within 20 | step |
 | Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | no figure, one seed stopped | | | within 20 | step |
-| Constant per read fitted to the conversion of 1/3, larger of adds and subtracts (uV) | +35.3 | 6922 | -8.0 | within 20 | convert_third |
+| Constant per read fitted to both conversions of 1/3, larger of adds and subtracts (uV) | +35.5 | 2291 | -7.5 | within 20 | convert_third |
 | Drift of d from leakage over the hold times (uV) | 7.4 | | 73.5 | at most 4 | hold_leakage |
 | Pair asymmetry | +2.2e-05 | -9.4e-02 | +2.6e-04 | within 3e-4 | halving |
 | Share of a halving left after 45 ns | 1.3e-05 | 1.1e-04 | 5.1e-06 | at most 1e-4 | halving |
 | Largest code error of the seven inputs (LSB) | 1 |  |  | at most 3 | convert_seven |
 | Code error of 1/3 (LSB) | 1 | 64 | 2 | at most 3 | convert_third |
 | Model against transistors, seven inputs (LSB) | 1 |  |  | at most 1 | convert_seven |
-| Model against transistors, 1/3 (LSB) | 0 | 106 | 1 | at most 1 | convert_third |
-| Wake error (LSB) | 0 | fails, see above | 0 | at most 2 | wake |
+| Model against transistors, 1/3 (LSB) | 0 | 198 | 1 | at most 1 | convert_third |
+| Wake error (LSB) | 0 | 92 | 1 | at most 2 | wake |
 | DNL, model with sampled pair ratios (LSB) | 0.77 | 544 | 0.52 | at most 0.9 | model_dnl |
 | Op-amp gain (dB) | 102.0 | 103.7 | 89.6 | at least 80 | opamp_ac |
 | Read-loop phase margin (deg) | fails, see above | fails, see above | | at least 60 | none on the read network |
@@ -125,21 +130,27 @@ The table gives each figure of that run with its limit and bench.
 | Power-down current (uA) |  |  | 0.61 | at most 2 | pd_current |
 | LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-That CI run took 133 minutes on eight cores against an aim of 30. The step
-bench takes 9 to 19 minutes of one core and runs 40 times (three corners, 30
-mismatch seeds and once inside each of the seven model benches), and each
-two-pass conversion of convert_seven and convert_third takes 30 to 32
-minutes of one core. A coarser time step would have saved a third of a
-conversion but moved its residues by 25 to 33 uV and changed a code (section
-24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
-opamp. The planted layout fault, CB drawn 0.2 um short, moves the pair
-asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
-signoff judges the whole row, which already fails at ss_cold, so CI cannot
-catch it yet. The run's report (build/signoff/adc/report.json) holds every
-figure, and signoff/pending lists every row that is not met or not built,
-with its reason. The rows left out of the table (bias start-up, preamplifier
-and vg phase margins, sequencer bench, reset, route and slack) are met at
-every corner where they apply.
+The CI run of d53f446 took 133 minutes on eight cores, against an aim of 30
+minutes and a limit of 120. Since then the model benches at one corner share
+one run of the step bench, and one run at each corner converts 1/3 for
+convert_seven, convert_third, wake and power. model/spice.py keeps these
+runs in build/shared_runs under a digest of the deck and of every file that
+it names. The step bench now runs 36 times (three corners, 30 mismatch seeds
+and once for the model benches at each corner) and takes 9 to 19 minutes of
+one core. In the signoff sim runs named above, with eleven ngspice runs on
+eight cores, a single conversion took 25 to 26 minutes and the two
+conversions of 1/3 44 to 45 minutes. A coarser time step would have saved a
+third of a conversion but moved its residues by 25 to 33 uV and changed a
+code (section 24). The CI run of d53f446 ended SIGNOFF OPEN for adc and
+halver and SIGNOFF PASS for opamp. The planted layout fault, CB drawn 0.2 um
+short, moves the pair asymmetry to -2.9e-3 at tt in a signoff sim run of a
+patched copy, but signoff judges the whole row, which already fails at
+ss_cold, so CI cannot catch it yet. The run's report
+(build/signoff/adc/report.json) holds every figure, and signoff/pending
+lists every row that is not met or not built, with its reason. The rows left
+out of the table (bias start-up, preamplifier and vg phase margins,
+sequencer bench, reset, route and slack) are met at every corner where they
+apply.
 
 ## 4. Use
 

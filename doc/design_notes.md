@@ -579,10 +579,9 @@ scratch runs put 3.5 uV in the extracted wiring capacitors. The couplings of
 inn and the dummies at the ends of the foldl rows are not the cause, and the
 rest is not located.
 
-The target runs block benches only, and tt at -20 C and 1.08 V is not among
-its corners, so no conversion was run at a crossing. Conversions of the
-whole converter run outside it miss the wake row at tt, -20 C, 1.08 V and
-the code of 1/3 at ff, 85 C, 1.08 V.
+The target runs block benches only. It now holds tt at -20 C and 1.08 V as
+well, where its block benches have not been run. The conversions at the
+crossings are in section 41.
 
 ## 33. The drawn halver moved d at tt
 
@@ -943,5 +942,67 @@ them yet.
 Fix. The README now gives the read-loop margin and the wake row at ss_cold
 as failing, signoff/pending holds them as read_loop_margin and
 wake_steady_state, and the corner_crossings row says that no conversion
-was run at a crossing. A bench on the real read network, a wake bench that
-follows earlier conversions and conversions at the crossings are not built.
+was run at a crossing. A bench on the real read network is not built yet.
+Section 41 gives the wake bench that follows a conversion and the
+conversions at the crossings.
+
+## 41. The wake bench compared two first conversions
+
+The wake bench converted 1/3 once from 1 us after release and once from
+5 us after release, in two runs. Both were the first conversion after a
+release from the same charge on the network, so they agreed even where the
+read does not work, and no conversion had been run at a crossing.
+
+Fix. One run at each corner now converts 1/3 twice back to back from 1 us
+after release. The wake row compares the first code with the second, which
+follows a conversion as in continuous operation, and convert_third,
+convert_seven and power take both conversions from the same run.
+benches/crossings.toml adds tt at 1.08 V and -20 C, and
+`make crossing_conversions` runs wake and convert_third there and at ff, 85
+C, 1.08 V with bcs passives. The table gives the two codes of 1/3 (ideal
+341) in signoff sim runs of wake and convert_third on commit bbc0001, with
+the op-amp and halver extracted. At ss_cold and at the cold crossing ngspice
+found no operating point, so those runs started from a power-up in
+power-down.
+
+| Corner | First code | Second code | Wake error (LSB) | Code error (LSB) | Read constant (uV) |
+|---|---|---|---|---|---|
+| tt | 342 | 342 | 0 | 1 | +35.5 |
+| ss_cold | 405 | 313 | 92 | 64 | 2291 |
+| ff_hot | 343 | 342 | 1 | 2 | -7.5 |
+| tt, 1.08 V, -20 C | 350 | 344 | 6 | 9 | +16.2 |
+| ff, 1.08 V, 85 C, bcs passives | 348 | 347 | 1 | 7 | +34.9 |
+
+The wake row now fails at ss_cold, where the read does not work (sections
+21 and 23). At the cold crossing the step bench inside convert_third gives
+step_uv = -341 uV with a residue gain of 0.993 and a fit residual of 705 uV,
+so the read there is already failing as at ss_cold, and the first
+conversion after release lands 6 LSB from the next. At the fast crossing
+both conversions land 6 to 7 LSB high while the model with that corner's
+step terms agrees within 1 LSB. vg's stray from the references' midpoint
+(section 32) is the likely cause there and is not proven. Neither cause is
+mended yet.
+
+## 42. CI ran past its two hours
+
+The CI run of d53f446 took 133 minutes on eight cores, and a run must pass
+within 120. The work was almost all ngspice. The step bench ran 40 times,
+seven of them inside the model benches with the same deck at their corners,
+and 1/3 was converted at tt in four benches with one deck. A 1 us wake and
+a 5 us wake ran at every corner as two runs.
+
+Fix. model/spice.py runs a deck once for every bench that asks for it with
+the same files. The run is named by a digest of the deck in which each file
+that it names stands for the digest of its content, with comment lines and
+the kit's files left out, so the corner header and netlist that signoff
+writes into each bench's folder give one name. The first bench runs it in
+build/shared_runs under a lock, and the others wait and read its log and
+waveforms. A failed run fails the later requests with its own log, which
+the fallback to a power-up at ss_cold reads, except a time-out, which runs
+again. With the two conversions of 1/3 in one run (section 41), a CI run
+holds 36 step runs, six single conversions and one run of two conversions
+at each corner, where it held 40 step runs and about eighteen conversions'
+worth of transient. KLU in place of
+Sparse 1.3 took a plain ngspice run of the step deck at tt from 879 to 765 s
+but moved step_uv from +8.63 to +7.91 uV, so the solver is left as it is.
+
