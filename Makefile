@@ -6,6 +6,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# Half again as many signoff jobs as cores, because a bench that waits on a
+# run that another bench shares (model/spice.py) holds a job but no core.
+JOBS    ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 .PHONY: all convert build test pytest signoff drivers step_controls clean
 
 #------------------------------------------------------------------------------
@@ -42,7 +46,7 @@ signoff: build
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
+	  $(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 
 clean:
