@@ -22,6 +22,7 @@ CAPACITOR = re.compile(r"^\s*X\S+\s+(\S+)\s+\S+\s+cap_cmim\s+(.*)$", re.IGNORECA
 SIZE = re.compile(r"\b([wl])\s*=\s*([0-9.]+)u\b", re.IGNORECASE)
 THRESHOLD = 0.2e-3
 RATIO_SAMPLES = 30
+RATIO_WORKERS = 3
 CAP_SECTION = re.compile(r"^(\.lib\s+\S*cornerCAP\.lib\s+cap_[a-z]+)\s*$", re.IGNORECASE | re.MULTILINE)
 SEED = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.IGNORECASE | re.MULTILINE)
 SEVEN = [0.25, THIRD, 0.5, 2 / 3, 0.75, 0.834, 0.951]
@@ -156,15 +157,21 @@ def corner_parameters(directory):
 #------------------------------------------------------------------------------
 
 def dnl(directory):
-    """The ramp with the netlist's pair ratios, then with each sampled mismatch added."""
-    parameters = replace(corner_parameters(directory), threshold=THRESHOLD)
+    """The ramp with the netlist's pair ratios, then with each sampled mismatch added.
+
+    The halving runs of the sampled ratios go on beside the step bench,
+    which is the longest run of the corner's parameters.
+    """
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        offsets_job = pool.submit(sampled_ratios, directory, RATIO_WORKERS)
+        parameters = replace(corner_parameters(directory), threshold=THRESHOLD)
+        offsets = offsets_job.result()
     print_parameters(parameters)
     netlist = ramp_linearity(parameters, points_per_code=64)
     print(f"dnl_netlist_lsb = {netlist.worst_dnl:.4f}")
     print(f"missing_codes_netlist = {netlist.missing_codes}")
 
     # Mismatch samples of the pair ratios
-    offsets = sampled_ratios(directory)
     worst = netlist
     for seed, (positive, negative) in enumerate(offsets, start=1):
         sample = replace(parameters, epsilon=parameters.epsilon + positive,

@@ -211,20 +211,21 @@ def run_step_bench(directory):
     return result
 
 
-def main():
-    """Post step of the step bench: reads the run folder that signoff names."""
-    directory = Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(arguments):
+    """The step bench as signoff's command, in the run folder that it names."""
+    if arguments != ["bench"]:
+        print("usage: python3 -m model.step bench", file=sys.stderr)
+        return 2
+    directory = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "step"))
     try:
-        schedule = read_schedule(CONTROLS_FILE.read_text())
-        time, waves = read_waves(directory / WAVES)
-        result = figures(time, waves, schedule)
-        seconds = seconds_of((directory / "run.log").read_text())
-    except (SimulationError, OSError) as error:
+        result = run_step_bench(directory)
+    except (SimulationError, KeyError, OSError) as error:
         print(f"step figures failed: {error}", file=sys.stderr)
         return 1
+    seconds = result.pop("step_bench_s")
     print_figures(result, seconds)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -314,3 +314,15 @@ def test_corner_fails_on_unread_hold_drift(monkeypatch, tmp_path):
 def test_corner_fails_on_unread_step_figure(monkeypatch, tmp_path, name):
     with pytest.raises(SimulationError):
         corner(monkeypatch, tmp_path, dict(STEP_FIGURES, **{name: float("nan")}))
+
+
+def test_dnl_takes_every_sampled_ratio(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench, "corner_parameters", lambda directory: IDEAL)
+    monkeypatch.setattr(bench, "pair_ratios",
+                        lambda directory, seed=None: (0.0, 0.0) if seed is None
+                        else (1e-4 * seed, -1e-4 * seed))
+    bench.dnl(tmp_path)
+    printed = capsys.readouterr().out
+    assert printed.count("* seed ") == bench.RATIO_SAMPLES
+    assert "* seed 30: epsilon offsets +3.000e-03 and -3.000e-03" in printed
+    assert "dnl_lsb = " in printed and "missing_codes = " in printed

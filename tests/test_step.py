@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from model import step
 from model.spice import SimulationError
 from model.step import COLUMNS, figures, read_schedule, read_waves
 
@@ -278,3 +279,29 @@ def test_waveforms_ending_early_fail():
     end = np.searchsorted(time, 12e-6)
     with pytest.raises(SimulationError):
         figures(time[:end], {name: wave[:end] for name, wave in waves.items()}, schedule)
+
+
+#------------------------------------------------------------------------------
+# Command
+#------------------------------------------------------------------------------
+
+def test_command_prints_figures_and_time(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(step, "run_step_bench",
+                        lambda directory: {"step_uv": 8.5, "gain_res": 1.0001, "step_bench_s": 891.5})
+    assert step.main(["bench"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == ["step_uv = 8.5", "gain_res = 1.0001", "step_bench_s = 891.5"]
+
+
+def test_command_fails_when_the_bench_fails(monkeypatch, tmp_path):
+    def failing(directory):
+        raise SimulationError("ngspice exited with 1")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(step, "run_step_bench", failing)
+    assert step.main(["bench"]) == 1
+
+
+def test_command_needs_its_argument():
+    assert step.main([]) == 2

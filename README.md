@@ -70,22 +70,19 @@ between the rows, so every top plate has the same switches and route.
 
 ## 3. Results
 
-The figures of this section come from the CI run of commit d53f446 on a
-clean clone and, for the four benches that convert (convert_seven,
-convert_third, wake and power), from signoff sim runs of those benches at
-their corners on commit bbc0001. Both hold the extractions of the op-amp and
-the halver with every other cell on its schematic. The step bench, the
-model's benches and the conversions drive the gate drivers with 150 ps
-edges. 1/3 is converted twice back to back from 1 us after release, and
-every row of 1/3 takes both conversions. The converter converts
-at tt within 1 LSB of the ideal codes on the seven inputs, and the model
-with the step bench's terms agrees with it within 1 LSB. The code of 1/3 is
-within 1 LSB at tt and 2 LSB at ff_hot. The step bench gives a per-read
-constant of +8.6 uV at tt and -11.7 uV at ff_hot, and the model's DNL with
-the worst of 30 sampled pair ratios is 0.77 LSB at tt and 0.52 LSB at
-ff_hot. Power-down current is 0.61 uA at ff_hot, and the comparator's
-threshold offset after auto-zero stays within 0.2 mV at every corner with
-mismatch.
+The figures of this section come from the CI run of commit 2363058 on a
+clean clone, with the extractions of the op-amp and the halver and every
+other cell on its schematic. The step bench, the model's benches and the
+conversions drive the gate drivers with 150 ps edges. 1/3 is converted twice
+back to back from 1 us after release, and every row of 1/3 takes both
+conversions. The converter converts at tt within 1 LSB of the ideal codes on
+the seven inputs, and the model with the step bench's terms agrees with it
+within 1 LSB. The code of 1/3 is within 1 LSB at tt and 2 LSB at ff_hot. The
+step bench gives a per-read constant of +8.6 uV at tt and -11.7 uV at
+ff_hot, and the model's DNL with the worst of 30 sampled pair ratios is 0.77
+LSB at tt and 0.52 LSB at ff_hot. Power-down current is 0.61 uA at ff_hot,
+and the comparator's threshold offset after auto-zero stays within 0.2 mV at
+every corner with mismatch.
 
 Six results are still outside their limits. At ss_cold the transmission
 gates at 0.5 to 0.7 V are too slow, so the read and the pair loading fail
@@ -130,27 +127,30 @@ The table gives each figure of those runs with its limit and bench.
 | Power-down current (uA) |  |  | 0.61 | at most 2 | pd_current |
 | LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-The CI run of d53f446 took 133 minutes on eight cores, against an aim of 30
-minutes and a limit of 120. Since then the model benches at one corner share
-one run of the step bench, and one run at each corner converts 1/3 for
-convert_seven, convert_third, wake and power. model/spice.py keeps these
-runs in build/shared_runs under a digest of the deck and of every file that
-it names. The step bench now runs 36 times (three corners, 30 mismatch seeds
-and once for the model benches at each corner) and takes 9 to 19 minutes of
-one core. In the signoff sim runs named above, with eleven ngspice runs on
-eight cores, a single conversion took 25 to 26 minutes and the two
-conversions of 1/3 44 to 45 minutes. A coarser time step would have saved a
-third of a conversion but moved its residues by 25 to 33 uV and changed a
-code (section 24). The CI run of d53f446 ended SIGNOFF OPEN for adc and
-halver and SIGNOFF PASS for opamp. The planted layout fault, CB drawn 0.2 um
-short, moves the pair asymmetry to -2.9e-3 at tt in a signoff sim run of a
-patched copy, but signoff judges the whole row, which already fails at
-ss_cold, so CI cannot catch it yet. The run's report
-(build/signoff/adc/report.json) holds every figure, and signoff/pending
-lists every row that is not met or not built, with its reason. The rows left
-out of the table (bias start-up, preamplifier and vg phase margins,
-sequencer bench, reset, route and slack) are met at every corner where they
-apply.
+That CI run took 112 minutes on eight cores, against an aim of 30 minutes
+and a limit of 120. Its sign-off of the converter took 95 minutes and the
+planted faults 17. The model benches at one corner share one run of the step
+bench, and one run at each corner converts 1/3 for convert_seven,
+convert_third, wake and power. Since that run, signoff's own step bench
+shares the model's run as well, and model_dnl runs its halving samples
+beside the step bench (doc/design_notes.md section 42). model/spice.py keeps
+these runs in build/shared_runs under a digest of the deck and of every file
+that it names, and make signoff gives signoff half again as many jobs as
+cores because a bench that waits on a shared run holds a job. The step bench
+now runs 33 times (three corners and 30 mismatch seeds) and takes 9 to 19
+minutes of one core. A single conversion took 25 to 26 minutes and the two
+conversions of 1/3 44 to 45 minutes in signoff sim runs with eleven ngspice
+runs on eight cores. A coarser time step would have saved a third of a
+conversion but moved its residues by 25 to 33 uV and changed a code (section
+24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
+opamp. The planted layout fault, CB drawn 0.2 um short, moves the pair
+asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
+signoff judges the whole row, which already fails at ss_cold, so CI cannot
+catch it yet. The run's report (build/signoff/adc/report.json) holds every
+figure, and signoff/pending lists every row that is not met or not built,
+with its reason. The rows left out of the table (bias start-up, preamplifier
+and vg phase margins, sequencer bench, reset, route and slack) are met at
+every corner where they apply.
 
 ## 4. Use
 

@@ -1006,3 +1006,22 @@ worth of transient. KLU in place of
 Sparse 1.3 took a plain ngspice run of the step deck at tt from 879 to 765 s
 but moved step_uv from +8.63 to +7.91 uV, so the solver is left as it is.
 
+A CI run of commit 3d03b84, which held the shared runs, was ended after 21
+minutes. By then signoff's eight jobs were all held by wake at its three
+corners, power, convert_seven and convert_third at its three corners, most
+of them waiting on a shared run, while seven ngspice runs worked and
+neither the step bench nor its 30 seeds had started. make signoff now gives
+signoff run half again as many jobs as cores, and the step, model_dnl,
+pd_current and seq_flow benches have time limits that hold with that many
+runs sharing the cores.
+
+The CI run of commit 2363058 on a clean clone then passed in 112 minutes,
+with 95 minutes for the converter's sign-off and 17 for the planted faults,
+and gave every figure of the earlier runs. Two changes since take work off
+that run without moving a figure. model_dnl runs its 31 halving runs beside
+the step bench instead of after it, which shortens the pair_capacitor_size
+fault, whose model_dnl runs at three corners after the sign-off. signoff's
+own step bench is now the command `python3 -m model.step bench`, which runs
+the same deck through the shared runs, so the model benches and the step
+bench at one corner need one run. At tt it gave step_uv = 8.63205 uV, as in
+that CI run. Neither change has been through a whole CI run.
