@@ -1025,3 +1025,11 @@ own step bench is now the command `python3 -m model.step bench`, which runs
 the same deck through the shared runs, so the model benches and the step
 bench at one corner need one run. At tt it gave step_uv = 8.63205 uV, as in
 that CI run. Neither change has been through a whole CI run.
+
+A failed shared run stays failed in build/shared_runs for as long as the
+deck and its files are unchanged, and the key holds neither the ngspice
+environment nor its .spiceinit. A by-hand run of the step command without
+signoff's model set-up left such a failure, which a later request of the
+same deck would have returned at once. The folder was removed by hand. A
+CI run starts from a fresh clone and cannot meet this, but after a change
+to the environment build/shared_runs must be emptied (make clean).
