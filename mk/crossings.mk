@@ -13,10 +13,10 @@ CONVERSION_BENCHES := wake convert_third
 .PHONY: crossings crossing_conversions
 
 # Outside CI: about 25 minutes of one core, most of it the step bench.
-# --samples 0 keeps the step bench's mismatch row from running 30 samples at
-# every crossing. signoff sim also exits 1 when a row is missed, so a run
-# counts as failed only when a row is not measured, or when it exits non-zero
-# with no row missed.
+# --samples 0 keeps every row's mismatch samples out of the crossings.
+# signoff sim also exits 1 when a row is missed, so a run counts as failed
+# only when a row is not measured, or when it exits non-zero with no row
+# missed.
 crossings: build
 	@mkdir -p $(CROSSING_BUILD)
 	@failed=0; \

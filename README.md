@@ -97,8 +97,9 @@ figures are not quoted, and no bench breaks the loop inside the read network
 yet. The per-read constant fitted to the conversions' own residues is +35.5
 uV for adds at tt, against 20 uV, because the two pairs' halved references
 carry offsets of opposite sign that the step bench's single figure averages
-(section 39). One of the 30 mismatch seeds of the step bench stops on a time
-step too small, so the mismatch row has no figure. Leakage into the held
+(section 39). Outside CI, make step_mismatch runs the step bench at tt with
+30 mismatch seeds. One of them stops on a time step too small, so the
+mismatch row has no figure, and the other 29 give 48 uV. Leakage into the held
 read nodes drifts d by more than its 4 uV share (sections 29 and 34).
 Outside CI, make crossing_conversions converts 1/3 at tt, 1.08 V and -20 C
 and at ff, 1.08 V and 85 C, where the wake row and the code of 1/3 fail
@@ -109,7 +110,7 @@ The table gives each figure of those runs with its limit and bench.
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
 | Constant per read, d plus halving offset (uV) | +8.6 | 23337 | -11.7 | within 20 | step |
-| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | no figure, one seed stopped | | | within 20 | step |
+| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | no figure, one seed stopped | | | within 20 | step, make step_mismatch |
 | Constant per read fitted to both conversions of 1/3, larger of adds and subtracts (uV) | +35.5 | 2291 | -7.5 | within 20 | convert_third |
 | Drift of d from leakage over the hold times (uV) | 7.4 | | 73.5 | at most 4 | hold_leakage |
 | Pair asymmetry | +2.2e-05 | -9.4e-02 | +2.6e-04 | within 3e-4 | halving |
@@ -136,9 +137,8 @@ shares the model's run as well, and model_dnl runs its halving samples
 beside the step bench (doc/design_notes.md section 42). model/spice.py keeps
 these runs in build/shared_runs under a digest of the deck and of every file
 that it names, and make signoff gives signoff half again as many jobs as
-cores because a bench that waits on a shared run holds a job. The step bench
-now runs 33 times (three corners and 30 mismatch seeds) and takes 9 to 19
-minutes of one core. A single conversion took 25 to 26 minutes and the two
+cores because a bench that waits on a shared run holds a job. CI runs the step
+bench at the three corners, 9 to 19 minutes of one core each. A single conversion took 25 to 26 minutes and the two
 conversions of 1/3 44 to 45 minutes in signoff sim runs with eleven ngspice
 runs on eight cores. A coarser time step would have saved a third of a
 conversion but moved its residues by 25 to 33 uV and changed a code (section

@@ -1033,3 +1033,22 @@ signoff's model set-up left such a failure, which a later request of the
 same deck would have returned at once. The folder was removed by hand. A
 CI run starts from a fresh clone and cannot meet this, but after a change
 to the environment build/shared_runs must be emptied (make clean).
+
+## 43. CI ran past its two hours again
+
+The submitted CI run of commit 9102206 was stopped at 7200 s, although the
+CI run of 2363058 on this machine had passed in 112 minutes. The step
+bench's 30 mismatch seeds held about half of the ngspice time of that run,
+at about 15 minutes of one core each, and they started last, so their
+final round set the end of the sign-off. A larger largest time step does
+not help there. On the step deck at tt, 2, 5 and 10 ns took 865, 806 and
+788 s against 1002 s at 1 ns, because most of the time is spent on
+the edges of the controls, and they moved step_uv from +8.63 to +8.98,
++12.90 and +15.00 uV (signoff sim, four runs side by side).
+
+Fix. The row step_constant_mismatch moved to benches/mismatch.toml, which
+make step_mismatch runs at tt outside CI, as the specification asks of
+longer sweeps. Its pending row keeps the figures of the CI run of 2363058,
+since no circuit or bench has changed since. CI still samples mismatch in
+comp_offset, with 30 seeds at each corner, and in model_dnl, with 30
+sampled pair ratios at each corner.
