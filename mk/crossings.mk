@@ -5,7 +5,7 @@
 CROSSINGS         := ss_cold_typical_passives ss_hot_low_supply ff_hot_low_supply \
                      ff_hot_wcs_passives ss_cold_bcs_passives tt_cold_low_supply
 CROSSING_BENCHES  := opamp_ac opamp_zero_loop vg_loop bias_start preamp_loop comp_speed \
-                     switch_resistance halving step
+                     switch_resistance halving step read_loop
 CROSSING_BUILD    := build/crossings
 CONVERSION_CORNERS := tt_cold_low_supply ff_hot_low_supply
 CONVERSION_BENCHES := wake convert_third

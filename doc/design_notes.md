@@ -1052,3 +1052,42 @@ longer sweeps. Its pending row keeps the figures of the CI run of 2363058,
 since no circuit or bench has changed since. CI still samples mismatch in
 comp_offset, with 30 seeds at each corner, and in model_dnl, with 30
 sampled pair ratios at each corner.
+
+The CI run of df3ac15, which held that change, passed in 102 minutes with
+other runs of this work beside it, 79 for the sign-off and 22 for the
+faults. Its sign-off ended on convert_seven, whose six conversions began
+only after the model's step bench at tt, about 45 minutes into the run. The
+conversions need none of the model's parameters, so model/bench.py now
+starts them beside the step bench.
+
+## 44. The read loop had less margin than the op-amp's bench showed
+
+opamp_loop closes the op-amp's loop through a stand-in network, with 2 um
+PMOS halves in its gates, no dummies or junction replicas, and no other
+pair or holder on mid and G. It gives 79.8 degrees at tt. The bench
+read_loop (model/read_loop.py) breaks the loop inside adc_core itself. It
+cuts the op-amp's inverting input from inn in a copy of cells/adc.spice
+made at run time, so the extracted op-amp and halver, the bias cell and
+every switch through its gate driver stay as the converter has them. The
+switches stand as in the read of bit 2 of pass A, 100 ns before its
+strobe. A servo through the network side of the break sets out at six
+levels from 0.25 to 0.75 V, and mid is held at vg, vg +- 0.1 V and vg +-
+0.2 V, the references that the reads carry. The loop gain comes from a
+voltage and a current injection at the break.
+
+At tt the margin is 57.8 degrees at 13.1 MHz with mid at vg and out at
+0.65 V, and 69.3 degrees with mid 0.2 V above vg and out at 0.25 V (signoff
+sim). It is lowest with mid near vg, where both halves of the read path's
+transmission gates conduct least. Most reads have mid within 50 mV of vg,
+since the reference on the read capacitor halves with every bit.
+
+The set-up failed three times before it gave these figures. With G and mid
+held by 1 GOhm, the switches' leakage at 85 C pulled mid 0.17 V off its
+level, so they are now held by 10 MOhm. A servo with a gain of 1000 drove
+the op-amp's input out of its range, and the operating point settled with
+out at a rail; the servo now has a gain of 100 and swings at most 0.3 V
+about vbcm. A .nodeset of out and mid made some operating points take over
+ten minutes, and the bench sets none.
+
+Not mended. The op-amp's compensation against the read path's gate
+resistance and strays is unchanged, so read_loop_phase_margin is pending.
