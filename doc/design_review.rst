@@ -11,7 +11,7 @@ T1 to T6 came from the waveforms of the convert_third run at tt, the first
 transistor conversion, and T7 to T12 from a review of revision 3 of the
 plan. The fixes in the T rows are those of revision 3. M1 came from the
 comparator's mismatch runs at every corner, E1 from the step bench with 150
-ps control edges and E2 and E3 from runs of the whole converter. The table
+ps control edges and E2 to E4 from runs of the whole converter. The table
 below gives each failing case with its severity, the fix, and the run that
 covers it. A figure names the run that made it. Where a run has no result in
 the table, none is recorded yet.
@@ -290,6 +290,12 @@ the table, none is recorded yet.
      - Serious
      - 1/3 converted twice back to back, and at two crossings (notes 41).
      - Wake error 0, 92, 1 LSB at tt, ss_cold, ff_hot (signoff sim).
+   * - E4
+     - opamp_loop closed the read loop through a stand-in network without
+       the read path's gates and strays.
+     - Serious
+     - read_loop breaks the loop inside adc_core (notes 44). Not mended.
+     - read_loop: 57.8 degrees at tt (signoff sim).
 
 2. Mismatch Ramps
 =================

@@ -10,7 +10,7 @@ CROSSING_BUILD    := build/crossings
 CONVERSION_CORNERS := tt_cold_low_supply ff_hot_low_supply
 CONVERSION_BENCHES := wake convert_third
 
-.PHONY: crossings crossing_conversions
+.PHONY: crossings crossing_conversions read_loop
 
 # Outside CI: about 25 minutes of one core, most of it the step bench.
 # --samples 0 keeps every row's mismatch samples out of the crossings.
@@ -51,6 +51,25 @@ crossing_conversions: build
 	  rows=$$(grep -c -E "^row [a-z0-9_]+, (met|missed)[ :]" $$log); \
 	  if [ $$rows -eq 0 ] || grep "^row " $$log | grep -q -v -E "^row [a-z0-9_]+, (met|missed)[ :]"; then \
 	    echo "conversions at $$corner: the run failed"; failed=1; \
+	  fi; \
+	done; \
+	exit $$failed
+
+# Outside CI: the read loop broken inside the converter at the three
+# sign-off corners side by side, about half an hour of nine cores.
+read_loop: build
+	@mkdir -p $(CROSSING_BUILD)
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim benches/read_loop.toml read_loop --corner $$corner -j 1 \
+	    --out $(CROSSING_BUILD)/read_loop.$$corner > $(CROSSING_BUILD)/read_loop.$$corner.txt 2>&1 & \
+	done; \
+	wait; \
+	failed=0; \
+	for corner in tt ss_cold ff_hot; do \
+	  log=$(CROSSING_BUILD)/read_loop.$$corner.txt; \
+	  grep -h -e "^row " $$log | sed "s/^/$$corner: /"; \
+	  if ! grep -q -E "^row read_loop_phase_margin, (met|missed)[ :]" $$log; then \
+	    echo "read loop at $$corner: the run failed"; failed=1; \
 	  fi; \
 	done; \
 	exit $$failed

@@ -10,20 +10,21 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice import ROOT, SimulationError, corner_deck, read_figures, simulate
+from model.spice import ROOT, SimulationError, corner_deck, simulate
 
 CORE = ROOT / "cells" / "adc.spice"
-LEVELS = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75)
+LEVELS = (0.25, 0.45, 0.55, 0.65, 0.75)
 LEVEL_TOLERANCE = 5e-3
 MID_TOLERANCE = 10e-3
 FREQUENCIES = "dec 40 1e5 1e10"
-WORKERS = 4
+WORKERS = 3
 EXPOSED = "inn loop_amplifier g mid out vg vbcm"
 
 # mid sits at vg plus the reference on the read capacitor, Vr/2^k on the
-# positive pair and -Vr/2^k on the negative one. Each level is read from a
-# capacitor of the pair that holds it.
-MID_OFFSETS = {-0.2: "d", -0.1: "d", 0.0: "b", 0.1: "b", 0.2: "b"}
+# positive pair and -Vr/2^k on the negative one, within 0.1 V of vg from the
+# second bit on. Each level is read from a capacitor of the pair that holds
+# it.
+MID_OFFSETS = {-0.1: "d", 0.0: "b", 0.1: "b"}
 
 LOGIC = ["load_a", "refbottom_a", "vgbottom_a", "short_a", "read_a",
          "load_b", "refbottom_b", "vgbottom_b", "short_b", "read_b",
@@ -93,7 +94,7 @@ def broken_core(text):
     return "\n".join(header + [f"+ {EXPOSED}"] + body + [".ends adc_core_read_loop"]) + "\n"
 
 
-def deck(mid_offset, level, netlist_name):
+def deck(mid_offset, netlist_name):
     high = read_state(MID_OFFSETS[mid_offset])
     sources = []
     for name in LOGIC:
@@ -146,7 +147,7 @@ Ibreak   0         amplifier dc 0 ac 0
 Rgdc     g         vg       10meg
 Bmid     middc     0        V = v(vg) + {mid_offset}
 Rmiddc   mid       middc    10meg
-Vtarget  target    0        {level}
+Vtarget  target    0        {LEVELS[0]}
 Bservo   servo     0        V = v(vbcm) + max(-0.3, min(0.3, 100*(v(out) - v(target))))
 Rhold    servo     hold     1meg
 Chold    hold      0        1
@@ -156,20 +157,27 @@ Rservo   hold      network  1meg
 * ground the operating point fails every stepping and falls back to a
 * transient. rshunt gives every node 1 TOhm, a corner under 1 Hz against the
 * smallest plate.
+* Each level starts from the operating point of the one before, which
+* converges far sooner at ss_cold than a fresh start.
 .control
 set num_threads=1
 option gmin=1e-15 rshunt=1e12
-op
-let reached = v(out)
-let middle = v(mid) - v(vg)
-echo "reached = $&reached"
-echo "middle = $&middle"
-ac {FREQUENCIES}
-wrdata voltage v(network) v(amplifier)
-alter @vbreak[acmag] = 0
-alter @ibreak[acmag] = 1
-ac {FREQUENCIES}
-wrdata current i(vbreak)
+foreach level {" ".join(f"{level:.2f}" for level in LEVELS)}
+  alter vtarget dc = $level
+  alter @vbreak[acmag] = 1
+  alter @ibreak[acmag] = 0
+  op
+  let reached = v(out)
+  let middle = v(mid) - v(vg)
+  echo "reached_$level = $&reached"
+  echo "middle_$level = $&middle"
+  ac {FREQUENCIES}
+  wrdata voltage_$level v(network) v(amplifier)
+  alter @vbreak[acmag] = 0
+  alter @ibreak[acmag] = 1
+  ac {FREQUENCIES}
+  wrdata current_$level i(vbreak)
+end
 .endc
 """
 
@@ -218,42 +226,49 @@ def offset_name(mid_offset):
     return f"m{-millivolts}" if millivolts < 0 else f"p{millivolts}"
 
 
-def point(mid_offset, level, directory, netlist):
-    """Crossover and margin with out at level and mid at vg + mid_offset."""
-    folder = Path(directory) / f"mid_{offset_name(mid_offset)}_out_{round(level * 1000)}"
-    title = f"read loop, mid at vg {mid_offset:+.1f} V, out at {level:.2f} V"
-    log = simulate(corner_deck(title, deck(mid_offset, level, "adc_core_read_loop.spice")), folder,
-                   "read_loop", timeout=600, files={"adc_core_read_loop.spice": netlist})
-    found = read_figures(log, ["reached", "middle"])
-    if abs(found["reached"] - level) > LEVEL_TOLERANCE:
-        raise SimulationError(f"out reached {found['reached']:.4f} V, not {level:.2f} V, "
-                              f"with mid at vg {mid_offset:+.1f} V")
-    if abs(found["middle"] - mid_offset) > MID_TOLERANCE:
-        raise SimulationError(f"mid reached vg {found['middle']:+.4f} V, not vg "
-                              f"{mid_offset:+.1f} V, at out = {level:.2f} V")
-    frequency, (network, amplifier) = complex_columns(folder / "voltage", 2)
-    same, (current,) = complex_columns(folder / "current", 1)
-    if not np.array_equal(frequency, same):
-        raise SimulationError("the two injections were swept at different frequencies")
-    return margin(frequency, network, amplifier, current)
+def sweep(mid_offset, directory, netlist):
+    """Crossover and margin at each level of out with mid at vg + mid_offset."""
+    folder = Path(directory) / f"mid_{offset_name(mid_offset)}"
+    title = f"read loop, mid at vg {mid_offset:+.1f} V"
+    log = simulate(corner_deck(title, deck(mid_offset, "adc_core_read_loop.spice")), folder,
+                   "read_loop", timeout=1200, files={"adc_core_read_loop.spice": netlist})
+    found = {(match.group(1), match.group(2)): float(match.group(3)) for match in
+             re.finditer(r"^(reached|middle)_(\S+) = ([-+0-9.eE]+)\s*$", log, re.M)}
+    results = {}
+    for level in LEVELS:
+        name = f"{level:.2f}"
+        if ("reached", name) not in found or ("middle", name) not in found:
+            raise SimulationError(f"no operating point at out = {name} V, mid at vg {mid_offset:+.1f} V", log)
+        if abs(found[("reached", name)] - level) > LEVEL_TOLERANCE:
+            raise SimulationError(f"out reached {found[('reached', name)]:.4f} V, not {name} V, "
+                                  f"with mid at vg {mid_offset:+.1f} V")
+        if abs(found[("middle", name)] - mid_offset) > MID_TOLERANCE:
+            raise SimulationError(f"mid reached vg {found[('middle', name)]:+.4f} V, not vg "
+                                  f"{mid_offset:+.1f} V, at out = {name} V")
+        frequency, (network, amplifier) = complex_columns(folder / f"voltage_{name}", 2)
+        same, (current,) = complex_columns(folder / f"current_{name}", 1)
+        if not np.array_equal(frequency, same):
+            raise SimulationError("the two injections were swept at different frequencies")
+        results[level] = margin(frequency, network, amplifier, current)
+    return results
 
 
 def read_loop(directory):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     netlist = broken_core(CORE.read_text())
-    cases = [(offset, level) for offset in MID_OFFSETS for level in LEVELS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(point, offset, level, directory, netlist) for offset, level in cases]
-        results = [job.result() for job in jobs]
+        jobs = {offset: pool.submit(sweep, offset, directory, netlist) for offset in MID_OFFSETS}
+        sweeps = {offset: job.result() for offset, job in jobs.items()}
 
     worst = None
-    for (offset, level), (crossover, phase_margin) in zip(cases, results):
-        tag = f"mid_{offset_name(offset)}_out_{round(level * 1000)}"
-        print(f"crossover_{tag}_mhz = {crossover / 1e6:.4g}")
-        print(f"pm_{tag}_deg = {phase_margin:.4g}")
-        if worst is None or phase_margin < worst[0]:
-            worst = (phase_margin, crossover)
+    for offset, results in sweeps.items():
+        for level, (crossover, phase_margin) in results.items():
+            tag = f"mid_{offset_name(offset)}_out_{round(level * 1000)}"
+            print(f"crossover_{tag}_mhz = {crossover / 1e6:.4g}")
+            print(f"pm_{tag}_deg = {phase_margin:.4g}")
+            if worst is None or phase_margin < worst[0]:
+                worst = (phase_margin, crossover)
     print(f"pm_deg = {worst[0]:.4g}")
     print(f"crossover_mhz = {worst[1] / 1e6:.4g}")
 

@@ -65,7 +65,7 @@ def test_read_state_parks_the_other_plates_on_vg():
 
 
 def test_deck_drives_every_logic_pin_once():
-    text = deck(-0.1, 0.5, "core.spice")
+    text = deck(-0.1, "core.spice")
     sources = [line.split() for line in text.splitlines() if line.startswith("Vlogic_")]
     assert sorted(fields[1] for fields in sources) == sorted(f"logic_{name}" for name in LOGIC)
     high = {fields[1][len("logic_"):] for fields in sources if fields[3] == "{vdd}"}
@@ -118,8 +118,9 @@ def test_margin_refuses_positive_feedback():
         margin(frequency, network, amplifier, current)
 
 
-def test_deck_sets_the_level_of_out_and_mid():
-    text = deck(0.1, 0.35, "core.spice")
-    target = next(line.split() for line in text.splitlines() if line.startswith("Vtarget"))
-    assert float(target[3]) == pytest.approx(0.35)
+def test_deck_steps_out_through_every_level_with_mid_held():
+    text = deck(0.1, "core.spice")
+    loop = next(line.split() for line in text.splitlines() if line.startswith("foreach level"))
+    assert [float(word) for word in loop[2:]] == pytest.approx(list(read_loop.LEVELS))
     assert "V = v(vg) + 0.1" in text
+    assert read_state(read_loop.MID_OFFSETS[0.1]) >= {"read_b", "mid_b"}
