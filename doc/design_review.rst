@@ -294,8 +294,9 @@ the table, none is recorded yet.
      - opamp_loop closed the read loop through a stand-in network without
        the read path's gates and strays.
      - Serious
-     - read_loop breaks the loop inside adc_core (notes 44). Not mended.
-     - read_loop: 57.8 degrees at tt (signoff sim).
+     - make read_loop breaks the loop inside adc_core (notes 44). Not
+       mended.
+     - read_loop: 57.8, 15.3 degrees at tt, ss_cold (signoff sim).
 
 2. Mismatch Ramps
 =================

@@ -12,7 +12,8 @@ CONVERSION_BENCHES := wake convert_third
 
 .PHONY: crossings crossing_conversions read_loop
 
-# Outside CI: about 25 minutes of one core, most of it the step bench.
+# Outside CI: several hours of one core, most of it the step bench and the
+# read loop.
 # --samples 0 keeps every row's mismatch samples out of the crossings.
 # signoff sim also exits 1 when a row is missed, so a run counts as failed
 # only when a row is not measured, or when it exits non-zero with no row
@@ -56,7 +57,7 @@ crossing_conversions: build
 	exit $$failed
 
 # Outside CI: the read loop broken inside the converter at the three
-# sign-off corners side by side, about half an hour of nine cores.
+# sign-off corners side by side, over a quarter of an hour of nine cores.
 read_loop: build
 	@mkdir -p $(CROSSING_BUILD)
 	@for corner in tt ss_cold ff_hot; do \

@@ -212,18 +212,12 @@ def print_parameters(parameters):
 
 
 def conversions(directory, fractions):
-    """Transistor codes of the inputs against their ideal and model codes.
-
-    The conversions need none of the model's parameters, so they start
-    beside the step bench rather than after it.
-    """
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        results_job = pool.submit(transient.convert_all, fractions, Path(directory) / "convert",
-                                  os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                  float(os.environ["SIGNOFF_VDD"]), {THIRD: THIRD_CONVERSIONS})
-        parameters = corner_parameters(directory)
-        print_parameters(parameters)
-        results = results_job.result()
+    """Transistor codes of the inputs against their ideal and model codes."""
+    parameters = corner_parameters(directory)
+    print_parameters(parameters)
+    results = transient.convert_all(fractions, Path(directory) / "convert",
+                                    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                    float(os.environ["SIGNOFF_VDD"]), {THIRD: THIRD_CONVERSIONS})
     errors, differences = [], []
     for result in results:
         ideal = code_of(result.fraction)

@@ -21,6 +21,11 @@ COLUMNS = ["out", "vcm", "vin", "vrefp", "vg", "g", "mid", "inn",
 BITS = 10
 PAIR_CAPACITANCE = 2.0e-12
 
+# About 15 minutes of one core alone, but more than 30 with the conversions
+# beside it, where a shorter limit ended the run and the next bench ran it
+# again from the start.
+STEP_TIMEOUT = 5400
+
 # Times against the strobe (c3b) of a bit, in seconds
 READ_START = -355e-9      # just before c0a, with mid still reset
 SHORT_OPEN = 225e-9       # after c5a, the short of S(k) open and the share not yet closed
@@ -203,7 +208,8 @@ def run_step_bench(directory):
     Every model bench at one corner shares one run of it.
     """
     body = deck_body(DECK).replace("$ROOT/", f"{ROOT}/")
-    log, folder = simulate_shared(corner_deck("step bench for the model", body), directory, "step")
+    log, folder = simulate_shared(corner_deck("step bench for the model", body), directory, "step",
+                                  timeout=STEP_TIMEOUT)
     schedule = read_schedule(CONTROLS_FILE.read_text())
     time, waves = read_waves(folder / WAVES)
     result = figures(time, waves, schedule)

@@ -89,12 +89,15 @@ gates at 0.5 to 0.7 V are too slow, so the read and the pair loading fail
 there (doc/design_notes.md sections 21 and 23). The wake row fails at
 ss_cold for the same cause. The wake bench compares the conversion of 1/3
 begun 1 us after release with the one that follows it, and at ss_cold these
-give 405 and 313. The read loop's phase margin is below 60 degrees on the
-converter's own read network at tt with out near 0.7 V, at ss_cold and at
-tt, 1.08 V and -20 C. The opamp_loop bench closes the loop through a
-stand-in network without the read path's gate resistance and strays, so its
-figures are not quoted, and no bench breaks the loop inside the read network
-yet. The per-read constant fitted to the conversions' own residues is +35.5
+give 405 and 313. The read loop's phase margin is below 60 degrees. Outside
+CI, make read_loop breaks the loop inside the converter's own network, and
+in signoff sim runs it gives 57.8 degrees at tt with mid at vg and out at
+0.65 V, 15 degrees at ss_cold and 35 degrees at tt, 1.08 V and -20 C
+(doc/design_notes.md section 44). The margin is lowest with mid near vg,
+where the read path's transmission gates conduct least. The specification's
+op-amp row is judged on opamp_loop, which closes the loop through a stand-in
+network without the read path's gates and strays and passes, so its figures
+are not quoted. The per-read constant fitted to the conversions' own residues is +35.5
 uV for adds at tt, against 20 uV, because the two pairs' halved references
 carry offsets of opposite sign that the step bench's single figure averages
 (section 39). Outside CI, make step_mismatch runs the step bench at tt with
@@ -122,7 +125,7 @@ The table gives each figure of those runs with its limit and bench.
 | Wake error (LSB) | 0 | 92 | 1 | at most 2 | wake |
 | DNL, model with sampled pair ratios (LSB) | 0.77 | 544 | 0.52 | at most 0.9 | model_dnl |
 | Op-amp gain (dB) | 102.0 | 103.7 | 89.6 | at least 80 | opamp_ac |
-| Read-loop phase margin (deg) | fails, see above | fails, see above | | at least 60 | none on the read network |
+| Read-loop phase margin (deg) | 57.8 | 15 | 63 for out up to 0.55 V | at least 60 | make read_loop, outside CI |
 | Comparator offset, abs(mean) + 3 sigma of 30 mismatch seeds (mV) | 0.076 | 0.093 | 0.161 | at most 0.2 | comp_offset |
 | Active power (mW) | 0.39 |  |  | at most 1.0 | power |
 | Power-down current (uA) |  |  | 0.61 | at most 2 | pd_current |
@@ -137,10 +140,13 @@ shares the model's run as well, and model_dnl runs its halving samples
 beside the step bench (doc/design_notes.md section 42). model/spice.py keeps
 these runs in build/shared_runs under a digest of the deck and of every file
 that it names, and make signoff gives signoff half again as many jobs as
-cores because a bench that waits on a shared run holds a job. CI runs the step
-bench at the three corners, 9 to 19 minutes of one core each. A single conversion took 25 to 26 minutes and the two
-conversions of 1/3 44 to 45 minutes in signoff sim runs with eleven ngspice
-runs on eight cores. A coarser time step would have saved a third of a
+cores because a bench that waits on a shared run holds a job. The step
+bench's 30 mismatch seeds and the read loop now run outside CI, and the CI
+run of df3ac15, without the seeds, passed in 102 minutes with other runs
+beside it (section 43). CI runs the step bench at the three corners, 9 to
+19 minutes of one core each when run alone. A single conversion took 25 to
+26 minutes and the two conversions of 1/3 44 to 45 minutes in signoff sim
+runs with eleven ngspice runs on eight cores. A coarser time step would have saved a third of a
 conversion but moved its residues by 25 to 33 uV and changed a code (section
 24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
 opamp. The planted layout fault, CB drawn 0.2 um short, moves the pair
@@ -163,6 +169,16 @@ Two commands do all the set-up and the runs on a fresh machine.
 
 `bash .ci/run` installs the packages that these need (Debian and PyPI) and
 calls `make test`.
+
+Four longer runs stand outside CI, and their results are given in section 3
+and in signoff/pending.
+
+| Command | Does | Time |
+|---|---|---|
+| `make step_mismatch` | Step bench at tt with 30 mismatch seeds | about an hour of eight cores |
+| `make read_loop` | Read loop broken inside the converter at tt, ss_cold and ff_hot | over a quarter of an hour of nine cores |
+| `make crossings` | Each block's shortest bench and the read loop at six corner crossings | several hours of one core |
+| `make crossing_conversions` | Wake and 1/3 at two crossings | about an hour of four cores |
 
 ## 5. Sign-off
 

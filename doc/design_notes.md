@@ -1054,11 +1054,16 @@ comp_offset, with 30 seeds at each corner, and in model_dnl, with 30
 sampled pair ratios at each corner.
 
 The CI run of df3ac15, which held that change, passed in 102 minutes with
-other runs of this work beside it, 79 for the sign-off and 22 for the
-faults. Its sign-off ended on convert_seven, whose six conversions began
-only after the model's step bench at tt, about 45 minutes into the run. The
-conversions need none of the model's parameters, so model/bench.py now
-starts them beside the step bench.
+other runs beside it, 79 for the sign-off and 22 for the faults. Its
+sign-off ended on convert_seven, whose six conversions began only after the
+model's step bench at tt, about 45 minutes into the run. A CI run of
+b80afe6, which started the conversions beside the step bench, showed why
+the step bench took so long. With about twenty ngspice runs on eight cores
+each step run passed the 30 minutes that model/spice.py allowed a shared
+run, was ended, and the next bench that asked for it ran it again from the
+start. That run was ended before its sign-off finished. The conversions
+again follow the step bench, as in df3ac15, and the step run now has 90
+minutes (model/step.py).
 
 ## 44. The read loop had less margin than the op-amp's bench showed
 
@@ -1068,26 +1073,51 @@ pair or holder on mid and G. It gives 79.8 degrees at tt. The bench
 read_loop (model/read_loop.py) breaks the loop inside adc_core itself. It
 cuts the op-amp's inverting input from inn in a copy of cells/adc.spice
 made at run time, so the extracted op-amp and halver, the bias cell and
-every switch through its gate driver stay as the converter has them. The
+every switch behind its gate driver stay as the converter has them. The
 switches stand as in the read of bit 2 of pass A, 100 ns before its
-strobe. A servo through the network side of the break sets out at six
-levels from 0.25 to 0.75 V, and mid is held at vg, vg +- 0.1 V and vg +-
-0.2 V, the references that the reads carry. The loop gain comes from a
-voltage and a current injection at the break.
+strobe. A servo through the network side of the break sets out, mid is
+held at vg or 0.1 V from it, and the loop gain comes from a voltage and a
+current injection at the break. Reads carry the reference of the read
+capacitor on mid, so mid lies within 0.1 V of vg from the second bit on.
 
-At tt the margin is 57.8 degrees at 13.1 MHz with mid at vg and out at
-0.65 V, and 69.3 degrees with mid 0.2 V above vg and out at 0.25 V (signoff
-sim). It is lowest with mid near vg, where both halves of the read path's
-transmission gates conduct least. Most reads have mid within 50 mV of vg,
-since the reference on the read capacitor halves with every bit.
+The table gives the lowest margin found at each corner (signoff sim). The
+tt and cold crossing rows come from decks of one operating point each, with
+mid at vg, vg +- 0.1 V and vg +- 0.2 V and out at 0.25 to 0.75 V in 0.1 V
+steps. The ss_cold and ff_hot rows come from decks that step out through
+0.25, 0.45, 0.55, 0.65 and 0.75 V with mid at vg or 0.1 V from it. At
+ss_cold the two decks with mid 0.1 V from vg were ended after out = 0.55 V,
+and at the cold crossing five points settled at a rail and three were
+ended before they finished.
 
-The set-up failed three times before it gave these figures. With G and mid
-held by 1 GOhm, the switches' leakage at 85 C pulled mid 0.17 V off its
-level, so they are now held by 10 MOhm. A servo with a gain of 1000 drove
-the op-amp's input out of its range, and the operating point settled with
-out at a rail; the servo now has a gain of 100 and swings at most 0.3 V
-about vbcm. A .nodeset of out and mid made some operating points take over
-ten minutes, and the bench sets none.
+| Corner | Worst point | Crossover | Phase margin |
+|---|---|---|---|
+| tt | mid at vg, out 0.65 V | 13.1 MHz | 57.8 deg |
+| ss_cold | mid at vg - 0.1 V, out 0.55 V | 5.6 MHz | 15.3 deg |
+| ff_hot, out up to 0.55 V | mid at vg + 0.1 V, out 0.55 V | 16.2 MHz | 63.0 deg |
+| tt, 1.08 V, -20 C | mid at vg - 0.1 V, out 0.55 V | 10.2 MHz | 34.7 deg |
+
+The margin is lowest with mid near vg, where both halves of the read
+path's transmission gates conduct least, and at ss_cold and the cold
+crossing lowest near out = 0.55 V. At tt it is 69 degrees with mid 0.2 V
+above vg and out at 0.25 V.
+
+The bench's operating points failed in four ways before these figures.
+With G and mid held by 1 GOhm, the switches' leakage at 85 C pulled mid
+0.17 V off its level, so they are now held by 10 MOhm. A servo with a gain
+of 1000 drove the op-amp's input out of its range and settled with out at
+a rail, so the servo now has a gain of 100 and swings at most 0.3 V about
+vbcm. A .nodeset of out and mid made some operating points take over ten
+minutes, and the bench sets none. Some points still settle with the
+op-amp saturated, and the bench then stops without a figure. At ss_cold
+and at the cold crossing out sat at 1.08 V, and at ff_hot from out =
+0.65 V on the loop gain was 3e-6 at 100 kHz. A clamp of
+50 mV tried at one such point of the cold crossing lost every stepping
+method of the operating point and was not finished. A deck for each point
+took several minutes a point at the cold crossing, and one deck that steps
+through the levels stalled at tt, so the bench runs outside CI in make
+read_loop (benches/read_loop.toml), and make crossings holds it at the
+crossings.
 
 Not mended. The op-amp's compensation against the read path's gate
-resistance and strays is unchanged, so read_loop_phase_margin is pending.
+resistance and strays is unchanged, and the bench's rail states are not
+removed.
