@@ -139,11 +139,11 @@ Ibreak   0         amplifier dc 0 ac 0
 * G and mid float in the read. 10 MOhm resistors hold them at their levels
 * against the switches' leakage at 85 C, with a corner near 10 kHz against
 * 2 pF, a decade under the sweep. The servo feeds out's error back to the
-* network side of the break with a gain of 100, enough to hold out within
-* 1 mV against the leakage at 85 C. Its swing is clamped to 0.3 V about
-* vbcm, because an input driven out of the op-amp's range holds out at a
-* rail, a second operating point. Chold takes the servo out of the loop at
-* every swept frequency.
+* network side of the break with a gain of 100, where a unity servo left out
+* 21 mV short at ff_hot. Its swing is clamped to 0.3 V about vbcm, because
+* an input driven out of the op-amp's range holds out at a rail, a second
+* operating point that some levels still reach at ss_cold and ff_hot. Chold
+* takes the servo out of the loop at every swept frequency.
 Rgdc     g         vg       10meg
 Bmid     middc     0        V = v(vg) + {mid_offset}
 Rmiddc   mid       middc    10meg
@@ -157,8 +157,8 @@ Rservo   hold      network  1meg
 * ground the operating point fails every stepping and falls back to a
 * transient. rshunt gives every node 1 TOhm, a corner under 1 Hz against the
 * smallest plate.
-* Each level starts from the operating point of the one before, which
-* converges far sooner at ss_cold than a fresh start.
+* The levels run in one deck, so the models load once. The op before each
+* sweep only reads out and mid, since each ac finds its own operating point.
 .control
 set num_threads=1
 option gmin=1e-15 rshunt=1e12

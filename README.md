@@ -91,9 +91,12 @@ ss_cold for the same cause. The wake bench compares the conversion of 1/3
 begun 1 us after release with the one that follows it, and at ss_cold these
 give 405 and 313. The read loop's phase margin is below 60 degrees. Outside
 CI, make read_loop breaks the loop inside the converter's own network, and
-in signoff sim runs it gives 57.8 degrees at tt with mid at vg and out at
-0.65 V, 15 degrees at ss_cold and 35 degrees at tt, 1.08 V and -20 C
-(doc/design_notes.md section 44). The margin is lowest with mid near vg,
+signoff sim runs of the bench, with the extracted op-amp and halver and the
+other cells on their schematics, give 57.8 degrees at tt with mid at vg and
+out at 0.65 V, 15 degrees at ss_cold and 35 degrees at tt, 1.08 V and -20 C
+(doc/design_notes.md section 44). The tt and cold-crossing figures come from
+an earlier form of the bench with one deck a point; the bench as it stands
+has not yet given a figure at tt or at every level of ss_cold and ff_hot. The margin is lowest with mid near vg,
 where the read path's transmission gates conduct least. The specification's
 op-amp row is judged on opamp_loop, which closes the loop through a stand-in
 network without the read path's gates and strays and passes, so its figures
