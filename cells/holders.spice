@@ -39,8 +39,8 @@ XR1N   top_1        read_c1          mid          vss sg13_lv_nmos w=1u l=0.13u
 XR1P   top_1        read_c1_b        mid          vdd sg13_lv_pmos w=1u l=0.13u
 XR1DN  top_1        read_c1_b        top_1        vss sg13_lv_nmos w=1u l=0.13u
 XR1DP  top_1        read_c1          top_1        vdd sg13_lv_pmos w=1u l=0.13u
-XO1N   bottom_1     read_c1          out          vss sg13_lv_nmos w=1u l=0.13u
-XO1P   bottom_1     read_c1_b        out          vdd sg13_lv_pmos w=1u l=0.13u
+XO1N   bottom_1     read_c1          out          vss sg13_lv_nmos w=4u l=0.13u
+XO1P   bottom_1     read_c1_b        out          vdd sg13_lv_pmos w=4u l=0.13u
 
 *------------------------------------------------------------------------------
 * Holder C4
@@ -56,9 +56,11 @@ XR4N   top_4        read_top_c4      mid          vss sg13_lv_nmos w=1u l=0.13u
 XR4P   top_4        read_top_c4_b    mid          vdd sg13_lv_pmos w=1u l=0.13u
 XR4DN  top_4        read_top_c4_b    top_4        vss sg13_lv_nmos w=1u l=0.13u
 XR4DP  top_4        read_top_c4      top_4        vdd sg13_lv_pmos w=1u l=0.13u
-* bottom on out for both park and read, 0.25 to 0.75 V
-XO4N   bottom_4     out_c4           out          vss sg13_lv_nmos w=1u l=0.13u
-XO4P   bottom_4     out_c4_b         out          vdd sg13_lv_pmos w=1u l=0.13u
+* Bottom on out for both park and read, 0.25 to 0.75 V. A 1 um gate there is
+* up to 47 kOhm at ss_cold, the largest of the read path's series resistances
+* and a pole near the read loop's crossover.
+XO4N   bottom_4     out_c4           out          vss sg13_lv_nmos w=4u l=0.13u
+XO4P   bottom_4     out_c4_b         out          vdd sg13_lv_pmos w=4u l=0.13u
 
 *------------------------------------------------------------------------------
 * Holder C5
@@ -71,8 +73,8 @@ XR5N   top_5        read_top_c5      mid          vss sg13_lv_nmos w=1u l=0.13u
 XR5P   top_5        read_top_c5_b    mid          vdd sg13_lv_pmos w=1u l=0.13u
 XR5DN  top_5        read_top_c5_b    top_5        vss sg13_lv_nmos w=1u l=0.13u
 XR5DP  top_5        read_top_c5      top_5        vdd sg13_lv_pmos w=1u l=0.13u
-XO5N   bottom_5     out_c5           out          vss sg13_lv_nmos w=1u l=0.13u
-XO5P   bottom_5     out_c5_b         out          vdd sg13_lv_pmos w=1u l=0.13u
+XO5N   bottom_5     out_c5           out          vss sg13_lv_nmos w=4u l=0.13u
+XO5P   bottom_5     out_c5_b         out          vdd sg13_lv_pmos w=4u l=0.13u
 
 *------------------------------------------------------------------------------
 * Reset and auto-zero

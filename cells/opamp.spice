@@ -62,8 +62,8 @@ XMlocp  plocal plocal vdd   vdd  sg13_lv_pmos w=3u   l=1u
 * crossover with 2.2 pF at out
 XMdrive out    out1   vss   vss  sg13_lv_nmos w=24u  l=1u ng=4
 XMload  out    plocal vdd   vdd  sg13_lv_pmos w=72u  l=1u ng=6
-* Miller capacitor of 0.49 pF for a read-loop crossover near 16 MHz; the
-* 6 kOhm nulling resistor puts the zero near the second pole
+* Miller capacitor of 0.49 pF for a read-loop crossover near 14 MHz at tt;
+* the 6 kOhm nulling resistor puts the zero near the second pole
 XRzero  out1   zero   vss   rppd w=1u l=24u
 XCmill  zero   out    cap_cmim w=18u l=18u
 

@@ -294,9 +294,10 @@ the table, none is recorded yet.
      - opamp_loop closed the read loop through a stand-in network without
        the read path's gates and strays.
      - Serious
-     - make read_loop breaks the loop inside adc_core (notes 44). Not
-       mended.
-     - read_loop: 57.8, 15.3 degrees at tt, ss_cold (signoff sim).
+     - make read_loop breaks the loop inside adc_core (notes 44). Holder
+       bottom gates 4 um; mid and G need bootstrapped gates (notes 45).
+     - read_loop: 60.5, 22.3, 40.8 degrees at tt, ss_cold, tt 1.08 V
+       -20 C (signoff sim).
 
 2. Mismatch Ramps
 =================

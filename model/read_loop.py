@@ -13,11 +13,16 @@ import numpy as np
 from model.spice import ROOT, SimulationError, corner_deck, simulate
 
 CORE = ROOT / "cells" / "adc.spice"
-LEVELS = (0.25, 0.45, 0.55, 0.65, 0.75)
-LEVEL_TOLERANCE = 5e-3
+LEVELS = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75)
+LEVEL_TOLERANCE = 30e-3
 MID_TOLERANCE = 10e-3
 FREQUENCIES = "dec 40 1e5 1e10"
 WORKERS = 3
+
+# Some points settle away from their level or from mid's, a second solution
+# of the floating network. Such a point runs again with the next shunt,
+# which takes ngspice's stepping along another path.
+SHUNTS = (1e10, 3e10)
 EXPOSED = "inn loop_amplifier g mid out vg vbcm"
 
 # mid sits at vg plus the reference on the read capacitor, Vr/2^k on the
@@ -94,7 +99,7 @@ def broken_core(text):
     return "\n".join(header + [f"+ {EXPOSED}"] + body + [".ends adc_core_read_loop"]) + "\n"
 
 
-def deck(mid_offset, netlist_name):
+def deck(mid_offset, level, netlist_name, shunt=SHUNTS[0]):
     high = read_state(MID_OFFSETS[mid_offset])
     sources = []
     for name in LOGIC:
@@ -138,46 +143,42 @@ Ibreak   0         amplifier dc 0 ac 0
 *------------------------------------------------------------------------------
 * G and mid float in the read. 10 MOhm resistors hold them at their levels
 * against the switches' leakage at 85 C, with a corner near 10 kHz against
-* 2 pF, a decade under the sweep. The servo feeds out's error back to the
-* network side of the break with a gain of 100, where a unity servo left out
-* 21 mV short at ff_hot. Its swing is clamped to 0.3 V about vbcm, because
-* an input driven out of the op-amp's range holds out at a rail, a second
-* operating point that some levels still reach at ss_cold and ff_hot. Chold
-* takes the servo out of the loop at every swept frequency.
+* 2 pF, a decade under the sweep.
 Rgdc     g         vg       10meg
 Bmid     middc     0        V = v(vg) + {mid_offset}
 Rmiddc   mid       middc    10meg
-Vtarget  target    0        {LEVELS[0]}
-Bservo   servo     0        V = v(vbcm) + max(-0.3, min(0.3, 100*(v(out) - v(target))))
-Rhold    servo     hold     1meg
-Chold    hold      0        1
-Rservo   hold      network  1meg
+
+* At DC the inductor makes the op-amp a follower of vbcm shifted by the
+* level, so out settles on the level less the op-amp's input offset, 4 mV
+* at tt and 21 mV at ff_hot. From the sweep's start the inductor is over
+* 0.6 TOhm, open against the network. A servo of gain 100 through 2 MOhm
+* and 1 F in its place made the operating point fall back to a transient,
+* which cannot charge 1 F and ended with out at a rail, and a gain of 10
+* through the inductor failed every stepping at ff_hot.
+Bservo   shifted   0        V = v(out) - {level} + v(vbcm)
+Lservo   shifted   network  1e6
 
 * The other plates of the network float as well, and without a path to
 * ground the operating point fails every stepping and falls back to a
-* transient. rshunt gives every node 1 TOhm, a corner under 1 Hz against the
-* smallest plate.
-* The levels run in one deck, so the models load once. The op before each
-* sweep only reads out and mid, since each ac finds its own operating point.
+* transient. rshunt gives every node 10 to 30 GOhm, a corner under 100 Hz
+* against the smallest plate, and moves mid by about 3 mV. With 1 TOhm the
+* stepping still failed at some levels.
 .control
 set num_threads=1
-option gmin=1e-15 rshunt=1e12
-foreach level {" ".join(f"{level:.2f}" for level in LEVELS)}
-  alter vtarget dc = $level
-  alter @vbreak[acmag] = 1
-  alter @ibreak[acmag] = 0
-  op
-  let reached = v(out)
-  let middle = v(mid) - v(vg)
-  echo "reached_$level = $&reached"
-  echo "middle_$level = $&middle"
-  ac {FREQUENCIES}
-  wrdata voltage_$level v(network) v(amplifier)
-  alter @vbreak[acmag] = 0
-  alter @ibreak[acmag] = 1
-  ac {FREQUENCIES}
-  wrdata current_$level i(vbreak)
-end
+option gmin=1e-15 rshunt={shunt_name(shunt)}
+op
+let reached = v(out)
+let middle = v(mid) - v(vg)
+echo "reached = $&reached"
+echo "middle = $&middle"
+alter @vbreak[acmag] = 1
+alter @ibreak[acmag] = 0
+ac {FREQUENCIES}
+wrdata voltage v(network) v(amplifier)
+alter @vbreak[acmag] = 0
+alter @ibreak[acmag] = 1
+ac {FREQUENCIES}
+wrdata current i(vbreak)
 .endc
 """
 
@@ -221,54 +222,64 @@ def margin(frequency, network, amplifier, current):
     return crossover, 180.0 + phase_at
 
 
+def shunt_name(shunt):
+    return f"{shunt:.0e}".replace("e+", "e")
+
+
 def offset_name(mid_offset):
     millivolts = round(mid_offset * 1000)
     return f"m{-millivolts}" if millivolts < 0 else f"p{millivolts}"
 
 
-def sweep(mid_offset, directory, netlist):
-    """Crossover and margin at each level of out with mid at vg + mid_offset."""
-    folder = Path(directory) / f"mid_{offset_name(mid_offset)}"
-    title = f"read loop, mid at vg {mid_offset:+.1f} V"
-    log = simulate(corner_deck(title, deck(mid_offset, "adc_core_read_loop.spice")), folder,
+def point(mid_offset, level, directory, netlist):
+    """Crossover and margin with mid at vg + mid_offset and out at level."""
+    failures = []
+    for shunt in SHUNTS:
+        try:
+            return attempt(mid_offset, level, directory, netlist, shunt)
+        except SimulationError as error:
+            failures.append(f"rshunt {shunt_name(shunt)}: {error}")
+    raise SimulationError("; ".join(failures))
+
+
+def attempt(mid_offset, level, directory, netlist, shunt):
+    folder = Path(directory) / f"mid_{offset_name(mid_offset)}_out_{round(level * 1000)}_shunt_{shunt_name(shunt)}"
+    title = f"read loop, mid at vg {mid_offset:+.1f} V, out at {level:.2f} V"
+    log = simulate(corner_deck(title, deck(mid_offset, level, "adc_core_read_loop.spice", shunt)), folder,
                    "read_loop", timeout=1200, files={"adc_core_read_loop.spice": netlist})
-    found = {(match.group(1), match.group(2)): float(match.group(3)) for match in
-             re.finditer(r"^(reached|middle)_(\S+) = ([-+0-9.eE]+)\s*$", log, re.M)}
-    results = {}
-    for level in LEVELS:
-        name = f"{level:.2f}"
-        if ("reached", name) not in found or ("middle", name) not in found:
-            raise SimulationError(f"no operating point at out = {name} V, mid at vg {mid_offset:+.1f} V", log)
-        if abs(found[("reached", name)] - level) > LEVEL_TOLERANCE:
-            raise SimulationError(f"out reached {found[('reached', name)]:.4f} V, not {name} V, "
-                                  f"with mid at vg {mid_offset:+.1f} V")
-        if abs(found[("middle", name)] - mid_offset) > MID_TOLERANCE:
-            raise SimulationError(f"mid reached vg {found[('middle', name)]:+.4f} V, not vg "
-                                  f"{mid_offset:+.1f} V, at out = {name} V")
-        frequency, (network, amplifier) = complex_columns(folder / f"voltage_{name}", 2)
-        same, (current,) = complex_columns(folder / f"current_{name}", 1)
-        if not np.array_equal(frequency, same):
-            raise SimulationError("the two injections were swept at different frequencies")
-        results[level] = margin(frequency, network, amplifier, current)
-    return results
+    found = {match.group(1): float(match.group(2)) for match in
+             re.finditer(r"^(reached|middle) = ([-+0-9.eE]+)\s*$", log, re.M)}
+    if "reached" not in found or "middle" not in found:
+        raise SimulationError(f"no operating point at out = {level:.2f} V, mid at vg {mid_offset:+.1f} V", log)
+    if abs(found["reached"] - level) > LEVEL_TOLERANCE:
+        raise SimulationError(f"out reached {found['reached']:.4f} V, not {level:.2f} V, "
+                              f"with mid at vg {mid_offset:+.1f} V")
+    if abs(found["middle"] - mid_offset) > MID_TOLERANCE:
+        raise SimulationError(f"mid reached vg {found['middle']:+.4f} V, not vg "
+                              f"{mid_offset:+.1f} V, at out = {level:.2f} V")
+    frequency, (network, amplifier) = complex_columns(folder / "voltage", 2)
+    same, (current,) = complex_columns(folder / "current", 1)
+    if not np.array_equal(frequency, same):
+        raise SimulationError("the two injections were swept at different frequencies")
+    return margin(frequency, network, amplifier, current)
 
 
 def read_loop(directory):
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
     netlist = broken_core(CORE.read_text())
+    points = [(offset, level) for offset in MID_OFFSETS for level in LEVELS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {offset: pool.submit(sweep, offset, directory, netlist) for offset in MID_OFFSETS}
-        sweeps = {offset: job.result() for offset, job in jobs.items()}
+        jobs = {key: pool.submit(point, *key, directory, netlist) for key in points}
+        results = {key: job.result() for key, job in jobs.items()}
 
     worst = None
-    for offset, results in sweeps.items():
-        for level, (crossover, phase_margin) in results.items():
-            tag = f"mid_{offset_name(offset)}_out_{round(level * 1000)}"
-            print(f"crossover_{tag}_mhz = {crossover / 1e6:.4g}")
-            print(f"pm_{tag}_deg = {phase_margin:.4g}")
-            if worst is None or phase_margin < worst[0]:
-                worst = (phase_margin, crossover)
+    for (offset, level), (crossover, phase_margin) in results.items():
+        tag = f"mid_{offset_name(offset)}_out_{round(level * 1000)}"
+        print(f"crossover_{tag}_mhz = {crossover / 1e6:.4g}")
+        print(f"pm_{tag}_deg = {phase_margin:.4g}")
+        if worst is None or phase_margin < worst[0]:
+            worst = (phase_margin, crossover)
     print(f"pm_deg = {worst[0]:.4g}")
     print(f"crossover_mhz = {worst[1] / 1e6:.4g}")
 

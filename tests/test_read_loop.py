@@ -65,7 +65,7 @@ def test_read_state_parks_the_other_plates_on_vg():
 
 
 def test_deck_drives_every_logic_pin_once():
-    text = deck(-0.1, "core.spice")
+    text = deck(-0.1, 0.55, "core.spice")
     sources = [line.split() for line in text.splitlines() if line.startswith("Vlogic_")]
     assert sorted(fields[1] for fields in sources) == sorted(f"logic_{name}" for name in LOGIC)
     high = {fields[1][len("logic_"):] for fields in sources if fields[3] == "{vdd}"}
@@ -118,9 +118,32 @@ def test_margin_refuses_positive_feedback():
         margin(frequency, network, amplifier, current)
 
 
-def test_deck_steps_out_through_every_level_with_mid_held():
-    text = deck(0.1, "core.spice")
-    loop = next(line.split() for line in text.splitlines() if line.startswith("foreach level"))
-    assert [float(word) for word in loop[2:]] == pytest.approx(list(read_loop.LEVELS))
+def test_deck_sets_out_on_its_level_with_mid_held():
+    text = deck(0.1, 0.35, "core.spice")
+    assert "V = v(out) - 0.35 + v(vbcm)" in text
     assert "V = v(vg) + 0.1" in text
+    assert "foreach" not in text
     assert read_state(read_loop.MID_OFFSETS[0.1]) >= {"read_b", "mid_b"}
+
+
+def test_point_runs_again_with_the_next_shunt(monkeypatch):
+    tried = []
+
+    def attempt(mid_offset, level, directory, netlist, shunt):
+        tried.append(shunt)
+        if len(tried) == 1:
+            raise SimulationError("out reached 1.08 V")
+        return (1e7, 61.0)
+
+    monkeypatch.setattr(read_loop, "attempt", attempt)
+    assert read_loop.point(0.0, 0.55, "unused", "") == (1e7, 61.0)
+    assert tried == list(read_loop.SHUNTS[:2])
+
+
+def test_point_fails_when_every_shunt_fails(monkeypatch):
+    def attempt(mid_offset, level, directory, netlist, shunt):
+        raise SimulationError("no operating point")
+
+    monkeypatch.setattr(read_loop, "attempt", attempt)
+    with pytest.raises(SimulationError, match="rshunt 3e10"):
+        read_loop.point(0.0, 0.55, "unused", "")

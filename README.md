@@ -89,15 +89,16 @@ gates at 0.5 to 0.7 V are too slow, so the read and the pair loading fail
 there (doc/design_notes.md sections 21 and 23). The wake row fails at
 ss_cold for the same cause. The wake bench compares the conversion of 1/3
 begun 1 us after release with the one that follows it, and at ss_cold these
-give 405 and 313. The read loop's phase margin is below 60 degrees. Outside
-CI, make read_loop breaks the loop inside the converter's own network, and
-signoff sim runs of the bench, with the extracted op-amp and halver and the
-other cells on their schematics, give 57.8 degrees at tt with mid at vg and
-out at 0.65 V, 15 degrees at ss_cold and 35 degrees at tt, 1.08 V and -20 C
-(doc/design_notes.md section 44). The tt and cold-crossing figures come from
-an earlier form of the bench with one deck a point; the bench as it stands
-has not yet given a figure at tt or at every level of ss_cold and ff_hot. The margin is lowest with mid near vg,
-where the read path's transmission gates conduct least. The specification's
+give 405 and 313. The read loop's phase margin is below 60 degrees at
+ss_cold and at low supply and cold. Outside CI, make read_loop breaks the
+loop inside the converter's own network, with the extracted op-amp and
+halver and the other cells on their schematics, at 18 points of out and
+mid. Its signoff sim runs give 60.5 degrees at tt with mid at vg and out at
+0.65 V, 63.3 degrees or more on 15 of the 18 points at ff_hot, 22.3 degrees at ss_cold and 40.8 degrees at
+tt, 1.08 V and -20 C (doc/design_notes.md sections 44 and 45). The margin is
+lowest with mid near vg, where the read path's transmission gates conduct
+least, and only bootstrapped gates on mid and G can lift it at the slow
+corners. The specification's
 op-amp row is judged on opamp_loop, which closes the loop through a stand-in
 network without the read path's gates and strays and passes, so its figures
 are not quoted. The per-read constant fitted to the conversions' own residues is +35.5
@@ -128,7 +129,7 @@ The table gives each figure of those runs with its limit and bench.
 | Wake error (LSB) | 0 | 92 | 1 | at most 2 | wake |
 | DNL, model with sampled pair ratios (LSB) | 0.77 | 544 | 0.52 | at most 0.9 | model_dnl |
 | Op-amp gain (dB) | 102.0 | 103.7 | 89.6 | at least 80 | opamp_ac |
-| Read-loop phase margin (deg) | 57.8 | 15 | 63 for out up to 0.55 V | at least 60 | make read_loop, outside CI |
+| Read-loop phase margin (deg) | 60.5 | 22.3 | 63.3 on 15 of 18 points | at least 60 | make read_loop, outside CI |
 | Comparator offset, abs(mean) + 3 sigma of 30 mismatch seeds (mV) | 0.076 | 0.093 | 0.161 | at most 0.2 | comp_offset |
 | Active power (mW) | 0.39 |  |  | at most 1.0 | power |
 | Power-down current (uA) |  |  | 0.61 | at most 2 | pd_current |

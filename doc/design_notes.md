@@ -1121,3 +1121,66 @@ crossings.
 Not mended. The op-amp's compensation against the read path's gate
 resistance and strays is unchanged, and the bench's rail states are not
 removed.
+
+## 45. The read path's gates set the read loop's margin
+
+The read loop runs through four transmission gates in series, the holder's
+bottom plate to out, its top plate to mid, and the read capacitor's top to
+mid and bottom to G. switch_resistance gives a 1 um gate 3.9, 7.3 and 3.4
+kOhm at 0.5, 0.7 and 0.9 V at tt, 15.5, 7.8 and 3.1 kOhm at tt, 1.08 V and
+-20 C, and 47.2, 13.1 and 4.0 kOhm at ss_cold (signoff sim). A bootstrapped
+1 um switch gives 0.9 to 1.3 kOhm at all three. Hand runs of the read-loop
+deck at ss_cold, with out at 0.55 V and mid 0.1 V under vg, put a 200 Ohm
+resistor in place of one class of gate at a time. The margin rose from 15.3
+degrees to 37.8 with the bottom-plate gates replaced, 21.8 with the
+holder's top gates, 22.3 with the read capacitor's top gates and 16.5 with
+its bottom gates, and to 85.9 degrees with all four replaced.
+
+Each attempt in the table was judged at tt, 1.08 V and -20 C with out at
+0.55 V and mid 0.1 V under vg, the worst point there, and on the step bench
+at tt and ff_hot (signoff sim). The first row's margin comes from the
+earlier form of the read-loop bench, the others from its present form, in
+signoff sim or by hand on an edited copy of its netlist. Rz is the op-amp's
+nulling resistor, 6 kOhm in the network, and Cmill its Miller capacitor,
+0.49 pF.
+
+| Change | Margin (deg) | d at tt (uV) | g+ - g- at tt (ppm) | Residue gain at tt | d at ff_hot (uV) |
+|---|---|---|---|---|---|
+| None | 34.7 | +8.6 | +66 | 1.0001 | -11.7 |
+| Both holder gates 4 um, Rz 15 kOhm | 64.4 | +5.7 | -485 | 0.99973 | -20.7 |
+| Bottom gates 4 um, Rz 15 kOhm | 54.1 | +2.7 | +40 | 0.99972 | -16.8 |
+| Rz 15 kOhm alone | | -0.7 | +56 | 0.99968 | |
+| Bottom gates 4 um, Cmill 0.64 pF | 49.8 | -1.8 | -201 | 1.0000 | -18.8 |
+| Bottom gates 4 um, Cmill 0.64 pF, Rz 15 kOhm | 63.9 | -24.1 | -203 | 0.99789 | |
+| Bottom gates 4 um | 40.8 | +11.2 | +103 | 1.0001 | -14.2 |
+
+The wider holder top gates take the read gains apart by 0.05%, above the
+0.03% of the error budget, probably because their channel charge follows
+mid's level, which differs between the pairs. The larger nulling resistor
+pulls the residue gain 3e-4 under one, and with the larger Miller capacitor
+2e-3, which points to a slow tail of the zero's pole-zero doublet; the
+waveforms were not read. Widening every gate of the path fourfold gave 59.5
+degrees at the cold crossing and 38.6 at ss_cold in hand runs of the earlier
+form of the deck. A gate near vg at low supply and cold conducts little
+whatever its width.
+
+The bottom-plate gates of C1, C4 and C5 are now 4 um, since out is driven
+and their junctions load only the op-amp. The read loop's margin is 60.5
+degrees at tt (mid at vg, out at 0.65 V), 40.8 at tt, 1.08 V and -20 C and
+22.3 at ss_cold, and 63.3 degrees or more on the 15 points of ff_hot that
+had finished (make read_loop's bench in signoff sim). Only bootstrapped gates on mid and G, whose gate level follows vg,
+can meet 60 degrees at the cold crossing and at ss_cold, and those need
+matched dummies first (pending bootstrap_network).
+
+The bench now builds one deck for each point, so a point's operating point
+does not start from the last one's. The servo that set out was a gain of
+100 through 2 MOhm and 1 F. Where ngspice's stepping failed, its fall-back
+transient could not charge 1 F in 10 us and ended with out at a rail and
+the network side of the break at -0.31 V. An inductor of 1 MH now closes
+the op-amp as a follower of vbcm shifted by the level, which is open from
+the sweep's start. rshunt of 10 GOhm in place of 1 TOhm let the stepping
+converge where it had failed, and a point that still settles away from its
+level runs again with 30 GOhm. A hand run of this form of the deck on the
+network before the change gives 55.9 degrees at tt with mid at vg, out at
+0.65 V and capacitor d read, where the earlier form gave 57.8 with
+capacitor b read.
