@@ -70,7 +70,7 @@ between the rows, so every top plate has the same switches and route.
 
 ## 3. Results
 
-The figures of this section come from the CI run of commit 2363058 on a
+The figures of this section come from the CI run of commit 03cc44e on a
 clean clone, with the extractions of the op-amp and the halver and every
 other cell on its schematic. The step bench, the model's benches and the
 conversions drive the gate drivers with 150 ps edges. 1/3 is converted twice
@@ -78,9 +78,9 @@ back to back from 1 us after release, and every row of 1/3 takes both
 conversions. The converter converts at tt within 1 LSB of the ideal codes on
 the seven inputs, and the model with the step bench's terms agrees with it
 within 1 LSB. The code of 1/3 is within 1 LSB at tt and 2 LSB at ff_hot. The
-step bench gives a per-read constant of +8.6 uV at tt and -11.7 uV at
-ff_hot, and the model's DNL with the worst of 30 sampled pair ratios is 0.77
-LSB at tt and 0.52 LSB at ff_hot. Power-down current is 0.61 uA at ff_hot,
+step bench gives a per-read constant of +11.2 uV at tt and -14.2 uV at
+ff_hot, and the model's DNL with the worst of 30 sampled pair ratios is 0.84
+LSB at tt and 0.45 LSB at ff_hot. Power-down current is 0.61 uA at ff_hot,
 and the comparator's threshold offset after auto-zero stays within 0.2 mV at
 every corner with mismatch.
 
@@ -89,72 +89,71 @@ gates at 0.5 to 0.7 V are too slow, so the read and the pair loading fail
 there (doc/design_notes.md sections 21 and 23). The wake row fails at
 ss_cold for the same cause. The wake bench compares the conversion of 1/3
 begun 1 us after release with the one that follows it, and at ss_cold these
-give 405 and 313. The read loop's phase margin is below 60 degrees at
+give 355 and 351. The read loop's phase margin is below 60 degrees at
 ss_cold and at low supply and cold. Outside CI, make read_loop breaks the
 loop inside the converter's own network, with the extracted op-amp and
-halver and the other cells on their schematics, at 18 points of out and
-mid. Its signoff sim runs give 60.5 degrees at tt with mid at vg and out at
-0.65 V, 63.3 degrees or more on 15 of the 18 points at ff_hot, 22.3 degrees at ss_cold and 40.8 degrees at
-tt, 1.08 V and -20 C (doc/design_notes.md sections 44 and 45). The margin is
-lowest with mid near vg, where the read path's transmission gates conduct
-least, and only bootstrapped gates on mid and G can lift it at the slow
-corners. The specification's
-op-amp row is judged on opamp_loop, which closes the loop through a stand-in
-network without the read path's gates and strays and passes, so its figures
-are not quoted. The per-read constant fitted to the conversions' own residues is +35.5
-uV for adds at tt, against 20 uV, because the two pairs' halved references
-carry offsets of opposite sign that the step bench's single figure averages
-(section 39). Outside CI, make step_mismatch runs the step bench at tt with
-30 mismatch seeds. One of them stops on a time step too small, so the
-mismatch row has no figure, and the other 29 give 48 uV. Leakage into the held
-read nodes drifts d by more than its 4 uV share (sections 29 and 34).
-Outside CI, make crossing_conversions converts 1/3 at tt, 1.08 V and -20 C
-and at ff, 1.08 V and 85 C, where the wake row and the code of 1/3 fail
-(doc/design_notes.md section 41).
+halver and the other cells on their schematics, at 18 points of out and mid.
+Its signoff sim runs give 60.5 degrees at tt with mid at vg and out at 0.65
+V, 63.3 degrees or more at the 12 of 18 points that found an operating point
+at ff_hot, 22.3 degrees at ss_cold and 40.8 degrees at tt, 1.08 V and -20 C
+(doc/design_notes.md sections 44 and 45). The margin is lowest with mid near
+vg, where the read path's transmission gates conduct least, and only
+bootstrapped gates on mid and G can lift it at the slow corners. The
+specification's op-amp row is judged on opamp_loop, which closes the loop
+through a stand-in network without the read path's gates and strays and
+passes, so its figures are not quoted. The per-read constant fitted to the
+conversions' own residues is +36.9 uV for adds at tt, against 20 uV, because
+the two pairs' halved references carry offsets of opposite sign that the
+step bench's single figure averages (section 39). Outside CI, make
+step_mismatch runs the step bench at tt with 30 mismatch seeds. In the CI
+run of 2363058, before the holders' bottom-plate gates were widened, one of
+them stopped on a time step too small, so the mismatch row has no figure,
+and the other 29 gave 48 uV. Leakage into the held read nodes drifts d by
+more than its 4 uV share (sections 29 and 34). Outside CI, make
+crossing_conversions converts 1/3 at tt, 1.08 V and -20 C and at ff, 1.08 V
+and 85 C, where the wake row and the code of 1/3 failed in runs before the
+bottom-plate gates were widened (doc/design_notes.md section 41).
 
 The table gives each figure of those runs with its limit and bench.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Constant per read, d plus halving offset (uV) | +8.6 | 23337 | -11.7 | within 20 | step |
-| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | no figure, one seed stopped | | | within 20 | step, make step_mismatch |
-| Constant per read fitted to both conversions of 1/3, larger of adds and subtracts (uV) | +35.5 | 2291 | -7.5 | within 20 | convert_third |
-| Drift of d from leakage over the hold times (uV) | 7.4 | | 73.5 | at most 4 | hold_leakage |
+| Constant per read, d plus halving offset (uV) | +11.2 | 314.5 | -14.2 | within 20 | step |
+| Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | no figure, one seed stopped (2363058) | | | within 20 | step, make step_mismatch |
+| Constant per read fitted to both conversions of 1/3, larger of adds and subtracts (uV) | +36.9 | -144.7 | -9.7 | within 20 | convert_third |
+| Drift of d from leakage over the hold times (uV) | 7.4 | 44.9 | 73.5 | at most 4 | hold_leakage |
 | Pair asymmetry | +2.2e-05 | -9.4e-02 | +2.6e-04 | within 3e-4 | halving |
 | Share of a halving left after 45 ns | 1.3e-05 | 1.1e-04 | 5.1e-06 | at most 1e-4 | halving |
 | Largest code error of the seven inputs (LSB) | 1 |  |  | at most 3 | convert_seven |
-| Code error of 1/3 (LSB) | 1 | 64 | 2 | at most 3 | convert_third |
+| Code error of 1/3 (LSB) | 1 | 14 | 2 | at most 3 | convert_third |
 | Model against transistors, seven inputs (LSB) | 1 |  |  | at most 1 | convert_seven |
-| Model against transistors, 1/3 (LSB) | 0 | 198 | 1 | at most 1 | convert_third |
-| Wake error (LSB) | 0 | 92 | 1 | at most 2 | wake |
-| DNL, model with sampled pair ratios (LSB) | 0.77 | 544 | 0.52 | at most 0.9 | model_dnl |
+| Model against transistors, 1/3 (LSB) | 0 | 32 | 1 | at most 1 | convert_third |
+| Wake error (LSB) | 0 | 4 | 1 | at most 2 | wake |
+| DNL, model with sampled pair ratios (LSB) | 0.84 | 48.9 | 0.45 | at most 0.9 | model_dnl |
 | Op-amp gain (dB) | 102.0 | 103.7 | 89.6 | at least 80 | opamp_ac |
-| Read-loop phase margin (deg) | 60.5 | 22.3 | 63.3 on 15 of 18 points | at least 60 | make read_loop, outside CI |
+| Read-loop phase margin (deg) | 60.5 | 22.3 | 63.3 on 12 of 18 points | at least 60 | make read_loop, outside CI |
 | Comparator offset, abs(mean) + 3 sigma of 30 mismatch seeds (mV) | 0.076 | 0.093 | 0.161 | at most 0.2 | comp_offset |
 | Active power (mW) | 0.39 |  |  | at most 1.0 | power |
 | Power-down current (uA) |  |  | 0.61 | at most 2 | pd_current |
 | LU.b and wide-metal spacing violations | 0, 0 | | | 0 | layout_rules |
 
-That CI run took 112 minutes on eight cores, against an aim of 30 minutes
-and a limit of 120. Its sign-off of the converter took 95 minutes and the
-planted faults 17. The model benches at one corner share one run of the step
+That CI run took 72 minutes on eight cores, against an aim of 30 minutes and
+a limit of 120. Its sign-off of the converter's rows took 57 minutes and the
+planted faults 14. The model benches at one corner share one run of the step
 bench, and one run at each corner converts 1/3 for convert_seven,
-convert_third, wake and power. Since that run, signoff's own step bench
-shares the model's run as well, and model_dnl runs its halving samples
-beside the step bench (doc/design_notes.md section 42). model/spice.py keeps
-these runs in build/shared_runs under a digest of the deck and of every file
-that it names, and make signoff gives signoff half again as many jobs as
-cores because a bench that waits on a shared run holds a job. The step
-bench's 30 mismatch seeds and the read loop now run outside CI, and the CI
-run of df3ac15, without the seeds, passed in 102 minutes with other runs
-beside it (section 43). CI runs the step bench at the three corners, 9 to
-19 minutes of one core each when run alone. A single conversion took 25 to
-26 minutes and the two conversions of 1/3 44 to 45 minutes in signoff sim
-runs with eleven ngspice runs on eight cores. A coarser time step would have saved a third of a
-conversion but moved its residues by 25 to 33 uV and changed a code (section
-24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF PASS for
-opamp. The planted layout fault, CB drawn 0.2 um short, moves the pair
-asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
+convert_third, wake and power. signoff's own step bench shares the model's
+run, and model_dnl runs its halving samples beside the step bench
+(doc/design_notes.md section 42). model/spice.py keeps these runs in
+build/shared_runs under a digest of the deck and of every file that it
+names, and make signoff gives signoff half again as many jobs as cores
+because a bench that waits on a shared run holds a job. The step bench's 30
+mismatch seeds and the read loop run outside CI (section 43). In that run
+the step bench took 17 to 18 minutes of one core at each corner and the two
+conversions of 1/3 54 to 55 minutes. A coarser time step would have saved a
+third of a conversion but moved its residues by 25 to 33 uV and changed a
+code (section 24). The run ended SIGNOFF OPEN for adc and halver and SIGNOFF
+PASS for opamp. The planted layout fault, CB drawn 0.2 um short, moves the
+pair asymmetry to -2.9e-3 at tt in a signoff sim run of a patched copy, but
 signoff judges the whole row, which already fails at ss_cold, so CI cannot
 catch it yet. The run's report (build/signoff/adc/report.json) holds every
 figure, and signoff/pending lists every row that is not met or not built,

@@ -1167,10 +1167,22 @@ whatever its width.
 The bottom-plate gates of C1, C4 and C5 are now 4 um, since out is driven
 and their junctions load only the op-amp. The read loop's margin is 60.5
 degrees at tt (mid at vg, out at 0.65 V), 40.8 at tt, 1.08 V and -20 C and
-22.3 at ss_cold, and 63.3 degrees or more on the 15 points of ff_hot that
-had finished (make read_loop's bench in signoff sim). Only bootstrapped gates on mid and G, whose gate level follows vg,
+22.3 at ss_cold (make read_loop's bench in signoff sim). At ff_hot 12 of
+the 18 points gave 63.3 degrees or more, and the other six had found no
+operating point when the bench's 30 minutes ran out, with both shunts
+tried on some of them. The likely cause, not checked, is that at 85 C the
+switches' leakage into the floating plates is of the order of the shunt's
+current. Only bootstrapped gates on mid and G, whose gate level follows vg,
 can meet 60 degrees at the cold crossing and at ss_cold, and those need
 matched dummies first (pending bootstrap_network).
+
+The wider bottom-plate gates also moved the rows judged in CI. At ss_cold
+the per-read constant fell from 23337 to 314.5 uV and the model's DNL from
+544 to 48.9 LSB (CI runs of 2363058 and 03cc44e), and the wake error from 92
+to 4 LSB and the code of 1/3 from 64 to 14 LSB off (a signoff sim run
+before, the CI run of 03cc44e after), all still over their limits. At tt the
+DNL rose from 0.77 to 0.84 LSB and the constant fitted to the conversions'
+adds from +35.5 to +36.9 uV.
 
 The bench now builds one deck for each point, so a point's operating point
 does not start from the last one's. The servo that set out was a gain of
