@@ -19,9 +19,9 @@ MID_TOLERANCE = 10e-3
 FREQUENCIES = "dec 40 1e5 1e10"
 WORKERS = 3
 
-# Some points settle away from their level or from mid's, a second solution
-# of the floating network. Such a point runs again with the next shunt,
-# which takes ngspice's stepping along another path.
+# Some points settle away from their level or from mid's, or find no
+# operating point. Such a point runs again with the next shunt, which takes
+# ngspice's stepping along another path.
 SHUNTS = (1e10, 3e10)
 EXPOSED = "inn loop_amplifier g mid out vg vbcm"
 
@@ -149,12 +149,13 @@ Bmid     middc     0        V = v(vg) + {mid_offset}
 Rmiddc   mid       middc    10meg
 
 * At DC the inductor makes the op-amp a follower of vbcm shifted by the
-* level, so out settles on the level less the op-amp's input offset, 4 mV
-* at tt and 21 mV at ff_hot. From the sweep's start the inductor is over
-* 0.6 TOhm, open against the network. A servo of gain 100 through 2 MOhm
-* and 1 F in its place made the operating point fall back to a transient,
-* which cannot charge 1 F and ended with out at a rail, and a gain of 10
-* through the inductor failed every stepping at ff_hot.
+* level, so out settles on the level less the op-amp's input offset, under
+* 1 mV at tt, 4 mV at tt, 1.08 V, -20 C and 21 mV at ff_hot. From the
+* sweep's start the inductor is over 0.6 TOhm, open against the network. A
+* servo of gain 100 through 2 MOhm and 1 F in its place made the operating
+* point fall back to a transient, which cannot charge 1 F and ended with out
+* at a rail, and a gain of 10 through the inductor failed every stepping at
+* the one ff_hot point where it was tried.
 Bservo   shifted   0        V = v(out) - {level} + v(vbcm)
 Lservo   shifted   network  1e6
 
