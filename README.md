@@ -111,8 +111,9 @@ them stopped on a time step too small, so the mismatch row has no figure,
 and the other 29 gave 48 uV. Leakage into the held read nodes drifts d by
 more than its 4 uV share (sections 29 and 34). Outside CI, make
 crossing_conversions converts 1/3 at tt, 1.08 V and -20 C and at ff, 1.08 V
-and 85 C, where the wake row and the code of 1/3 failed in runs before the
-bottom-plate gates were widened (doc/design_notes.md section 41).
+and 85 C. Its signoff sim runs on this circuit give codes of 1/3 5 and 7
+LSB off, against 3, and wake errors of 0 and 1 LSB (doc/design_notes.md
+section 41).
 
 The table gives each figure of those runs with its limit and bench.
 
