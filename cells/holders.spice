@@ -39,6 +39,7 @@ XR1N   top_1        read_c1          mid          vss sg13_lv_nmos w=1u l=0.13u
 XR1P   top_1        read_c1_b        mid          vdd sg13_lv_pmos w=1u l=0.13u
 XR1DN  top_1        read_c1_b        top_1        vss sg13_lv_nmos w=1u l=0.13u
 XR1DP  top_1        read_c1          top_1        vdd sg13_lv_pmos w=1u l=0.13u
+* bottom on out, 4 um like C4's for the read loop's margin
 XO1N   bottom_1     read_c1          out          vss sg13_lv_nmos w=4u l=0.13u
 XO1P   bottom_1     read_c1_b        out          vdd sg13_lv_pmos w=4u l=0.13u
 
@@ -73,6 +74,7 @@ XR5N   top_5        read_top_c5      mid          vss sg13_lv_nmos w=1u l=0.13u
 XR5P   top_5        read_top_c5_b    mid          vdd sg13_lv_pmos w=1u l=0.13u
 XR5DN  top_5        read_top_c5_b    top_5        vss sg13_lv_nmos w=1u l=0.13u
 XR5DP  top_5        read_top_c5      top_5        vdd sg13_lv_pmos w=1u l=0.13u
+* bottom on out, 4 um like C4's
 XO5N   bottom_5     out_c5           out          vss sg13_lv_nmos w=4u l=0.13u
 XO5P   bottom_5     out_c5_b         out          vdd sg13_lv_pmos w=4u l=0.13u
 

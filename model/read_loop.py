@@ -14,7 +14,7 @@ from model.spice import ROOT, SimulationError, corner_deck, simulate
 
 CORE = ROOT / "cells" / "adc.spice"
 LEVELS = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75)
-LEVEL_TOLERANCE = 30e-3
+LEVEL_TOLERANCE = 5e-3
 MID_TOLERANCE = 10e-3
 FREQUENCIES = "dec 40 1e5 1e10"
 WORKERS = 3
@@ -148,15 +148,17 @@ Rgdc     g         vg       10meg
 Bmid     middc     0        V = v(vg) + {mid_offset}
 Rmiddc   mid       middc    10meg
 
-* At DC the inductor makes the op-amp a follower of vbcm shifted by the
-* level, so out settles on the level less the op-amp's input offset, under
-* 1 mV at tt, 4 mV at tt, 1.08 V, -20 C and 21 mV at ff_hot. From the
+* At DC the inductor makes the op-amp a follower of vbcm shifted by Vlevel,
+* so out settles on it less the op-amp's input offset, under 1 mV at tt, 4
+* mV at tt, 1.08 V, -20 C and 21 mV at ff_hot. A second operating point with
+* Vlevel moved by that miss brings out onto the level. From the
 * sweep's start the inductor is over 0.6 TOhm, open against the network. A
 * servo of gain 100 through 2 MOhm and 1 F in its place made the operating
 * point fall back to a transient, which cannot charge 1 F and ended with out
 * at a rail, and a gain of 10 through the inductor failed every stepping at
 * the one ff_hot point where it was tried.
-Bservo   shifted   0        V = v(out) - {level} + v(vbcm)
+Vlevel   setpoint  0        {level}
+Bservo   shifted   0        V = v(out) - v(setpoint) + v(vbcm)
 Lservo   shifted   network  1e6
 
 * The other plates of the network float as well, and without a path to
@@ -167,6 +169,9 @@ Lservo   shifted   network  1e6
 .control
 set num_threads=1
 option gmin=1e-15 rshunt={shunt_name(shunt)}
+op
+let corrected = {level} - (v(out) - {level})
+alter vlevel dc = $&corrected
 op
 let reached = v(out)
 let middle = v(mid) - v(vg)

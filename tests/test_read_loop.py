@@ -120,7 +120,8 @@ def test_margin_refuses_positive_feedback():
 
 def test_deck_sets_out_on_its_level_with_mid_held():
     text = deck(0.1, 0.35, "core.spice")
-    assert "V = v(out) - 0.35 + v(vbcm)" in text
+    assert "Vlevel   setpoint  0        0.35" in text
+    assert "V = v(out) - v(setpoint) + v(vbcm)" in text
     assert "V = v(vg) + 0.1" in text
     assert "foreach" not in text
     assert read_state(read_loop.MID_OFFSETS[0.1]) >= {"read_b", "mid_b"}
@@ -147,3 +148,17 @@ def test_point_fails_when_every_shunt_fails(monkeypatch):
     monkeypatch.setattr(read_loop, "attempt", attempt)
     with pytest.raises(SimulationError, match="rshunt 3e10"):
         read_loop.point(0.0, 0.55, "unused", "")
+
+
+def test_read_loop_measures_every_level_at_every_mid(monkeypatch, tmp_path):
+    asked = []
+
+    def point(mid_offset, level, directory, netlist):
+        asked.append((mid_offset, level))
+        return (1e7, 60.0 + level)
+
+    monkeypatch.setattr(read_loop, "point", point)
+    read_loop.read_loop(tmp_path)
+    assert sorted(asked) == sorted((offset, level) for offset in read_loop.MID_OFFSETS
+                                   for level in read_loop.LEVELS)
+    assert len(read_loop.LEVELS) == 6 and min(read_loop.LEVELS) == 0.25 and max(read_loop.LEVELS) == 0.75

@@ -1192,7 +1192,15 @@ the network side of the break at -0.31 V. An inductor of 1 MH now closes
 the op-amp as a follower of vbcm shifted by the level, which is open from
 the sweep's start. rshunt of 10 GOhm in place of 1 TOhm let the stepping
 converge where it had failed, and a point that still settles away from its
-level runs again with 30 GOhm. A hand run of this form of the deck on the
+level runs again with 30 GOhm. The follower leaves out short of its level
+by the op-amp's input offset, 5.9 mV at ss_cold and 21 mV at ff_hot, so the
+first form of this change widened the bench's check on out's level from 5 to
+30 mV. The check is back at 5 mV: each deck now runs a second operating
+point with the follower's level moved by the first one's miss, which put
+out within 1 uV of 0.55 V at ss_cold and of 0.75 V at ff_hot at one point
+each, with margins 0.4 and 0.1 degrees from the first form's. At tt the
+whole bench gives 60.5 degrees again on all 18 points (signoff sim); the
+other corner figures above come from the first form. A hand run of this form of the deck on the
 network before the change gives 55.9 degrees at tt with mid at vg, out at
 0.65 V and capacitor d read, where the earlier form gave 57.8 with
 capacitor b read.
