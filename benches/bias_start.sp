@@ -4,13 +4,20 @@
 *==============================================================================
 
 *------------------------------------------------------------------------------
+* References
+*------------------------------------------------------------------------------
+* present throughout, as the column's shared references are
+Vrp    vrefp  0      0.9
+Vcm    vcm    0      0.5
+
+*------------------------------------------------------------------------------
 * Release from power-down
 *------------------------------------------------------------------------------
 * pd falls at 200 ns with a 2 ns edge through 1 kOhm
 Vdda   vdda   0      {vdd}
 Vpda   pdsrca 0      pwl(0 {vdd} 200n {vdd} 202n 0)
 Rpda   pdsrca pda    1k
-Xbiasa vdda 0 pda nbiasa pbiasa ncasa pcasa vga vbcma bias
+Xbiasa vdda 0 pda vrefp vcm nbiasa pbiasa ncasa pcasa vga vbcma bias
 * op-amp as a unity-gain follower, so that its output stays put
 Xampa  vdda 0 outa vbcma outa nbiasa pbiasa ncasa pcasa pda opamp
 Cloada outa   0      2.13p
@@ -28,7 +35,7 @@ Vspa   spa    0      0
 Vddb   vddb   0      pwl(0 0 100n 0 1.1u {vdd})
 Vpdb   pdsrcb 0      0
 Rpdb   pdsrcb pdb    1k
-Xbiasb vddb 0 pdb nbiasb pbiasb ncasb pcasb vgb vbcmb bias
+Xbiasb vddb 0 pdb vrefp vcm nbiasb pbiasb ncasb pcasb vgb vbcmb bias
 Xampb  vddb 0 outb vbcmb outb nbiasb pbiasb ncasb pcasb pdb opamp
 Cloadb outb   0      2.13p
 

@@ -26,7 +26,7 @@ Voff   off     0       0
 *------------------------------------------------------------------------------
 * Read network
 *------------------------------------------------------------------------------
-Xbias    vdd 0 pd nbias pbias ncas pcas vg vbcm bias
+Xbias    vdd 0 pd vrefp vcm nbias pbias ncas pcas vg vbcm bias
 Xopamp   vdd 0 inn vbcm out nbias pbias ncas pcas pd opamp
 
 * CA read, top on mid and bottom on G. The other capacitors stand shorted on

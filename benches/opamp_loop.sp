@@ -13,7 +13,10 @@ Vdd    vdd    0      {vdd}
 Vdda   vdda   0      {vdd}
 Vpd    pdsrc  0      0
 Rpd    pdsrc  pd     1k
-Xbias  vdd 0 pd nbias pbias ncas pcas vg vbcm bias
+* references, for the midpoint that vg follows
+Vrp    vrefp  0      0.9
+Vcm    vcm    0      0.5
+Xbias  vdd 0 pd vrefp vcm nbias pbias ncas pcas vg vbcm bias
 
 *------------------------------------------------------------------------------
 * Op-amp

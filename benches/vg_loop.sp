@@ -4,6 +4,7 @@
 *==============================================================================
 
 .param holders = 0
+.param break_output = 1
 
 *------------------------------------------------------------------------------
 * Supplies and bias
@@ -11,7 +12,10 @@
 Vdd    vdd    0      {vdd}
 Vpd    pdsrc  0      0
 Rpd    pdsrc  pd     1k
-Xbias  vdd 0 pd nbias pbias ncas pcas vg vbcm bias
+* references, for the midpoint that vg follows
+Vrp    vrefp  0      0.9
+Vcm    vcm    0      0.5
+Xbias  vdd 0 pd vrefp vcm nbias pbias ncas pcas vg vbcm bias
 
 *------------------------------------------------------------------------------
 * Buffer under test
@@ -23,8 +27,12 @@ Xbias  vdd 0 pd nbias pbias ncas pcas vg vbcm bias
 * terminal, so a current injection there returns the inverse of the voltage
 * ratio and Tian's combination collapses to zero. The voltage ratio alone,
 * gm times the load impedance, is the loop gain.
-Xtest  vdd 0 pd nbias pbias fb ret vg_buffer
-Vbreak ret    fb     dc 0 ac 1
+Xtest  vdd 0 pd nbias pbias vrefp vcm sense replica fb ret vg_buffer
+Vbreak ret    fb     dc 0 ac {break_output}
+
+* The replica loop is broken at the amplifier's gate, which draws no
+* current, so the voltage ratio is its loop gain as well.
+Vrbreak replica sense dc 0 ac {1 - break_output}
 
 * Largest load: two parked holders, each through a bootstrapped NMOS switch
 * (gate at vg plus the supply, about 1 kOhm), their bottom plates on a
@@ -67,24 +75,35 @@ set num_threads=1
 option gmin=1e-15
 set pm_worst = 1000
 
-* phase margin at the smallest and the largest load
-foreach load 0 1
-  alterparam holders=$load
+* phase margin of the output follower at the smallest and the largest
+* load, and of the replica loop
+foreach case 0 1 2
+  if $case = 2
+    alterparam holders=0
+    alterparam break_output=0
+  else
+    alterparam holders=$case
+    alterparam break_output=1
+  end
   reset
 
   ac dec 20 1k 10g
-  let loop = -v(ret)/v(fb)
+  if $case = 2
+    let loop = -v(replica)/v(sense)
+  else
+    let loop = -v(ret)/v(fb)
+  end
   let loop_db = db(loop)
   let loop_deg = ph(loop)*180/pi
   let fc = -1
   meas ac fc when loop_db=0 fall=1
   if fc < 0
-    echo "vg loop crossover not found at load $load"
+    echo "vg loop crossover not found in case $case"
     quit 1
   end
   meas ac phase_at_fc find loop_deg at=fc
   let pm = 180 + phase_at_fc
-  echo "load $load: crossover $&fc Hz, margin $&pm deg"
+  echo "case $case: crossover $&fc Hz, margin $&pm deg"
   if pm < $pm_worst
     set pm_worst = $&pm
   end
@@ -94,6 +113,7 @@ end
 * Recovery of vg after the kick, to 10 uV. The error is taken against a
 * second run without the kick, so it holds the kick's response alone.
 alterparam holders=0
+alterparam break_output=1
 reset
 option reltol=1e-6 vntol=1e-9 abstol=1e-15 method=gear
 tran 0.05n 1u 0 0.2n

@@ -17,7 +17,7 @@
 *------------------------------------------------------------------------------
 * Bias and op-amp
 *------------------------------------------------------------------------------
-Xbias    vdd vss pd nbias pbias ncas pcas vg vbcm bias
+Xbias    vdd vss pd vrefp vcm nbias pbias ncas pcas vg vbcm bias
 Xopamp   vdd vss inn vbcm out nbias pbias ncas pcas pd opamp
 
 *------------------------------------------------------------------------------

@@ -6,11 +6,12 @@
 * vg buffer
 *------------------------------------------------------------------------------
 * A PMOS source follower drives vg, so the decoupling sees the noise of one
-* device and no loop. Its gate comes from a PMOS diode reference through an
-* NMOS follower, and the two followers' gate-source voltages cancel over the
-* corners. The follower's source is a port of its own so that the loop bench
-* can break it from the output node.
-.subckt vg_buffer vdd vss pd nbias pbias feedback out
+* device and no loop. Its gate comes from a filtered reference through an
+* NMOS follower. The reference is set by a replica of both followers held
+* by an amplifier at the midpoint of vrefp and vcm, so vg follows that
+* midpoint at every corner. The follower's source and the replica's are
+* ports of their own so that the loop bench can break both loops.
+.subckt vg_buffer vdd vss pd nbias pbias vrefp vcm sense replica feedback out
 
 *------------------------------------------------------------------------------
 * Power-down
@@ -18,31 +19,68 @@
 XMpdbp pdb    pd     vdd    vdd    sg13_lv_pmos w=0.5u l=0.13u
 XMpdbn pdb    pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u
 XMoff1 out    pd     vss    vss    sg13_lv_nmos w=1u   l=0.13u
-XMoff2 ref    pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u
 XMoff3 gate   pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u
-* Holds the filtered reference at the supply from pd itself. Once pd falls
-* its gate sits 0.6 V above both ends, so it leaks nothing into the 10 MOhm
-* filter; a PMOS from vdd put 10 mV on it at ff_hot.
-XMpre  held   pdb    pd     vdd    sg13_lv_pmos w=0.3u l=0.13u
+XMoff4 rgate  pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u
+XMoff5 second pdb    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
+* Hold the reference and the filtered reference at mid, so that the loop
+* wakes within 60 mV of its level. Started from the supply, as the diode
+* reference was, held was still 6 mV off when the window closed at ff_hot.
+* Once pd falls the gates sit 0.4 V above both ends, so they leak nothing
+* into the 10 MOhm filter.
+XMpre  held   pdb    mid    vdd    sg13_lv_pmos w=0.3u l=0.13u
+XMpref ref    pdb    mid    vdd    sg13_lv_pmos w=0.3u l=0.13u
 
 *------------------------------------------------------------------------------
-* Reference
+* Midpoint of the references
 *------------------------------------------------------------------------------
-* 5 uA into a strongly inverted PMOS diode, 0.65 V at tt. Its overdrive
-* follows the beta multiplier's current and cancels its threshold drift.
-XMsa   ref    pbias  vdd    vdd    sg13_lv_pmos w=3u   l=1u
-XMref  ref    vss    vss    ref    sg13_lv_pmos w=1.3u l=1u
+* Two equal 2 MOhm resistors, 0.1 uA from vrefp into vcm. They stay
+* connected in power-down, because a switch would leave mid floating and
+* its 1 MOhm source would then slow the wake by hundreds of nanoseconds.
+XRtop  vrefp  mid    vss    rhigh  w=0.5u l=67.5u b=9
+XRbot  mid    vcm    vss    rhigh  w=0.5u l=67.5u b=9
+
+*------------------------------------------------------------------------------
+* Reference amplifier
+*------------------------------------------------------------------------------
+* NMOS pair, since mid at 0.7 V leaves a PMOS pair no headroom at 1.08 V.
+* A single stage left the replica 6 mV under mid at 1.08 V and 4 mV over
+* it at 1.32 V, as its mirror's two drains part with the supply. The second
+* stage's PMOS runs at the mirror's density, so both drains sit at one
+* level at every supply. Both sinks are long units of one size, because at
+* L = 1 um their unequal drain levels spoiled that density by 13%.
+XMtail atail  nbias  vss    vss    sg13_lv_nmos w=4u   l=4u  ng=4
+XMa1   amirror sense atail  vss    sg13_lv_nmos w=4u   l=4u
+XMa2   second mid    atail  vss    sg13_lv_nmos w=4u   l=4u
+* wide, so that their low Vsg leaves the pair's drains room at 1.08 V
+XMam1  amirror amirror vdd  vdd    sg13_lv_pmos w=8u   l=1u
+XMam2  second amirror vdd   vdd    sg13_lv_pmos w=8u   l=1u
+
+* second stage, eight sink units, the current of four mirror devices
+XMb    ref    second vdd    vdd    sg13_lv_pmos w=32u  l=1u  ng=4
+XMbk   ref    nbias  vss    vss    sg13_lv_nmos w=8u   l=4u  ng=8
+
+* Miller compensation; the resistor moves the zero into the left half plane
+XCc    second zero   cap_cmim w=26u l=26u
+XRz    zero   ref    vss    rppd   w=0.5u l=15u
+
+*------------------------------------------------------------------------------
+* Replica followers
+*------------------------------------------------------------------------------
+* The NMOS follower is an exact copy; the PMOS follower and its source are
+* a quarter of the output follower, each in whole fingers of it.
+XMrn   pdb    ref    rgate  vss    sg13_lv_nmos w=8u   l=0.25u ng=2
+XMrk   rgate  nbias  vss    vss    sg13_lv_nmos w=0.5u l=1u
+XMrs   replica pbias vdd    vdd    sg13_lv_pmos w=3.6u l=1u
+XMrf   vss    rgate  replica replica sg13_lv_pmos w=40u l=0.25u ng=8
 
 *------------------------------------------------------------------------------
 * Reference filter
 *------------------------------------------------------------------------------
-* The reference carries the beta multiplier's current noise, about 170 uV on
-* vg unfiltered. After the start-up window it reaches held only through
-* 10 MOhm on 0.6 pF (27 kHz); during the window the bypass settles held from
-* the supply level.
-XRslow ref    slow   vss    rhigh  w=0.5u l=73.5u b=49
-* cuts the 10 MOhm path in power-down, when held is at the supply
-XMslow slow   pd     held   held   sg13_lv_pmos w=0.3u l=0.13u
+* After the start-up window the reference reaches held only through 10 MOhm
+* on 0.6 pF (27 kHz), which takes the amplifier's and the divider's noise on
+* vg from about 250 uV to 74 uV at tt (vg_noise, 100 kHz to 1 GHz). During
+* the window the bypass settles held with the loop.
+XRslow ref    held   vss    rhigh  w=0.5u l=73.5u b=49
 * Bypass, PMOS because held sits at 0.65 V, with a half-size dummy. A 1 um
 * switch with a sharp dummy edge moved vg by 0.13 mV at the window's end,
 * so both are small and holdb follows hold through long devices.
@@ -88,7 +126,7 @@ XCgate gate   vss    cap_cmim w=10u l=10u
 * 24 uA for 0.64 mS, weak inversion, body on its source, so the 0.4 pC kick
 * clears to 10 uV in about 100 ns at tt. 5 um fingers, since the model
 * loses the current of a single finger wider than about 10 um.
-XMs    out    pbias  vdd    vdd    sg13_lv_pmos w=14.4u l=1u ng=3
+XMs    out    pbias  vdd    vdd    sg13_lv_pmos w=14.4u l=1u ng=4
 XMf    vss    gate   feedback feedback sg13_lv_pmos w=160u l=0.25u ng=32
 * Decoupling, 7.6 pF, an NMOS in inversion at 0.7 V; vg is pulled to vss in
 * power-down, so its oxide then sees no voltage
@@ -100,7 +138,6 @@ XCvg   vss    out    vss    vss    sg13_lv_nmos w=250u l=2.5u ng=25
 * 5 fF on each local net
 Cwref   ref    vss 5f
 Cwheld  held   vss 5f
-Cwslow  slow   vss 5f
 Cwgate  gate   vss 5f
 Cwtimer timer  vss 5f
 Cwtail  tail   vss 5f
@@ -108,13 +145,20 @@ Cwhold  hold   vss 5f
 Cwholdb holdb  vss 5f
 Cwstack stack  vss 5f
 Cwpdb   pdb    vss 5f
+Cwmid   mid    vss 5f
+Cwatail atail  vss 5f
+Cwamir  amirror vss 5f
+Cwsec   second vss 5f
+Cwzero  zero   vss 5f
+Cwrgate rgate  vss 5f
+Cwrep   replica vss 5f
 
 .ends vg_buffer
 
 *------------------------------------------------------------------------------
 * Bias cell
 *------------------------------------------------------------------------------
-.subckt bias vdd vss pd nbias pbias ncas pcas vg vbcm
+.subckt bias vdd vss pd vrefp vcm nbias pbias ncas pcas vg vbcm
 
 *------------------------------------------------------------------------------
 * Power-down
@@ -188,7 +232,7 @@ XCbcm  vss   vbcm  vss  vss  sg13_lv_nmos w=400u l=2.5u ng=40
 *------------------------------------------------------------------------------
 * vg buffer
 *------------------------------------------------------------------------------
-Xvgbuf vdd   vss   pd   nbias pbias vg   vg   vg_buffer
+Xvgbuf vdd   vss   pd   nbias pbias vrefp vcm replica replica vg vg vg_buffer
 
 *------------------------------------------------------------------------------
 * Estimated wire load

@@ -7,7 +7,7 @@ CROSSINGS         := ss_cold_typical_passives ss_hot_low_supply ff_hot_low_suppl
 CROSSING_BENCHES  := opamp_ac opamp_zero_loop vg_loop bias_start preamp_loop comp_speed \
                      switch_resistance halving step read_loop
 CROSSING_BUILD    := build/crossings
-CONVERSION_CORNERS := tt_cold_low_supply ff_hot_low_supply
+CONVERSION_CORNERS := tt_cold_low_supply ff_hot_low_supply ff_cold_low_supply ff_cold_high_supply
 CONVERSION_BENCHES := wake convert_third
 
 .PHONY: crossings crossing_conversions read_loop
@@ -37,7 +37,7 @@ crossings: build
 	exit $$failed
 
 # Outside CI: about an hour of two cores at each corner. wake and
-# convert_third share their run of 1/3, so both corners go side by side.
+# convert_third share their run of 1/3, so the corners go side by side.
 crossing_conversions: build
 	@mkdir -p $(CROSSING_BUILD)
 	@for corner in $(CONVERSION_CORNERS); do \
