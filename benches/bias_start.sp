@@ -46,6 +46,10 @@ Vspb   spb    0      0
 
 .control
 set num_threads=1
+* At ss_cold the operating point in power-down falls back to a transient
+* one. 100 us in place of the default 10 us lets the nodes that power-down
+* leaves floating settle.
+optran 1 1 1 100n 100u 0
 option method=gear reltol=1e-5
 tran 0.2n 2.6u 0 1n
 

@@ -76,6 +76,12 @@ Vinn   inn_level  inn 0
 .options gear reltol=1e-4
 .control
 set num_threads=1
+* ngspice finds no operating point of this network at ss_cold and falls
+* back to a transient one, by default 10 us long. held then still crept
+* toward its level through the 6 us filter, and vg's drift into the
+* network's capacitors read as leakage, 861 uV of drift where 100 us gives
+* 4.3 uV.
+optran 1 1 1 100n 100u 0
 save i(Vg) i(Vmid) i(Vpark) i(Vinn) v(out) v(inn) v(vg)
 tran 1n 3u
 

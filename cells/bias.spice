@@ -9,8 +9,9 @@
 * device and no loop. Its gate comes from a filtered reference through an
 * NMOS follower. The reference is set by a replica of both followers held
 * by an amplifier at the midpoint of vrefp and vcm, so vg follows that
-* midpoint at every corner. The follower's source and the replica's are
-* ports of their own so that the loop bench can break both loops.
+* midpoint at every corner. The follower's source, the replica's output and
+* the amplifier's input are ports of their own so that the loop bench can
+* break both loops.
 .subckt vg_buffer vdd vss pd nbias pbias vrefp vcm sense replica feedback out
 
 *------------------------------------------------------------------------------

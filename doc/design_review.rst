@@ -11,7 +11,7 @@ T1 to T6 came from the waveforms of the convert_third run at tt, the first
 transistor conversion, and T7 to T12 from a review of revision 3 of the
 plan. The fixes in the T rows are those of revision 3. M1 came from the
 comparator's mismatch runs at every corner, E1 from the step bench with 150
-ps control edges and E2 to E4 from runs of the whole converter. The table
+ps control edges and E2 to E5 from runs of the whole converter. The table
 below gives each failing case with its severity, the fix, and the run that
 covers it. A figure names the run that made it. Where a run has no result in
 the table, none is recorded yet.
@@ -298,6 +298,12 @@ the table, none is recorded yet.
        bottom gates 4 um; mid and G need bootstrapped gates (notes 45).
      - read_loop: 60.5, 22.3, 40.8 degrees at tt, ss_cold, tt 1.08 V
        -20 C (signoff sim).
+   * - E5
+     - vg strayed up to 65 mV from the references' midpoint. 1/3 read 13
+       LSB high.
+     - Serious
+     - A replica of vg's followers held at a divider's midpoint (notes 46).
+     - 4 and 3 LSB high at ff, -20 C (signoff sim).
 
 2. Mismatch Ramps
 =================

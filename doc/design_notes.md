@@ -564,7 +564,7 @@ unmended.
   against 0.50 LSB without the asymmetry. The asymmetry changes by 1.5 to
   1.9e-4 per mV of vg, so vg must follow the midpoint to about 2 mV. A
   resistive divider from vrefp to vcm with a slow servo of the buffer's
-  reference is the proposed fix, not yet simulated.
+  reference was proposed; section 46 builds a divider with a replica loop.
 - The park gates' body effect moves d with the supply. XP4P and XP5P have
   their n-well on vdd, so their threshold, and the charge that their
   dummies must take back, follows vdd - vg. d rose from +10.9 uV at ff_hot
@@ -1204,3 +1204,116 @@ other corner figures above come from the first form. A hand run of this form of 
 network before the change gives 55.9 degrees at tt with mid at vg, out at
 0.65 V and capacitor d read, where the earlier form gave 57.8 with
 capacitor b read.
+
+## 46. vg strayed from the references' midpoint
+
+The vg buffer made vg from its own PMOS diode reference through an NMOS
+and a PMOS follower, so vg knew nothing of vrefp and vcm. Over tt, ss and
+ff at 1.08 and 1.32 V and -20 and 85 C it spanned 0.635 V (ff, 1.08 V, -20
+C) to 0.756 V (ss, 1.32 V, 85 C) against the midpoint of 0.700 V (vg_loop,
+signoff sim on the previous circuit). make crossing_conversions' wake bench
+on the previous circuit gave 354 and 354 for the two conversions of 1/3 at
+ff, 1.08 V, -20 C and 351 and 351 at ff, 1.32 V, -20 C, both with bcs
+passives, 13 and 10 LSB from 341 (signoff sim), about 0.2 LSB per mV of
+stray. Its convert_third runs there did not finish, because the cells were
+edited under them. The halving bench drives vg from an ideal 0.7 V, and vg
+lay within 9 mV of 0.700 V at the three sign-off corners, so no CI row
+showed the stray.
+
+Fix. A divider of two equal 2 MOhm resistors from vrefp to vcm gives mid.
+A two-stage amplifier holds a replica of the two followers at mid and
+drives the reference, which still reaches the output's NMOS follower
+through the 10 MOhm filter and the start-up window's bypass. The replica
+PMOS follower and its source are a quarter of the output follower in whole
+fingers, and the NMOS follower is an exact copy, so vg equals the replica
+at every corner. The replica loop has its own pair of ports, and vg_loop
+breaks it at the amplifier's gate as a third case of its margin row. The
+bias cell and the vg buffer gain the ports vrefp and vcm.
+
+Each attempt in the table was judged on vg_loop over tt, ss and ff at 1.08
+and 1.32 V and -20 and 85 C, and on the start-up waveforms at ff_hot, in
+signoff sim runs of vg_loop and of a scratch deck of the bias cell that is
+not kept. The window's margin was taken with a 20 kOhm resistor in place of
+the bypass.
+
+| Change | Worst vg (V) | Held at the window's close at ff_hot |
+|---|---|---|
+| One stage, pair 10/2 um, mirror 2/2 um | 0.6865 at tt, 1.08 V, 85 C | |
+| One stage, pair and mirror 4/4 um | 0.6936 at ss, 1.08 V, 85 C, 0.7040 at ff, 1.32 V, -20 C | |
+| Two stages, sinks of L = 1 um | 0.6956 at ss, 1.08 V, 85 C | 8 mV short 40 ns after it |
+| Two stages, long sinks, reference precharged to the supply | | 6 mV short after a 0.1 V undershoot |
+| Same, Miller capacitor 0.5 pF | | deeper undershoot, 50 degrees with the window open |
+| Same, second-stage sink through 1 MOhm | | 2.4 mV short at ff, 1.32 V, -20 C at 1.2 us |
+| Reference and held precharged to vcm | | 1.3 mV over |
+| Reference and held precharged to mid | 0.6997 | 0.15 mV short |
+
+A single stage failed because its mirror's two drains part with the supply,
+one at vdd less a PMOS gate voltage and the other at the reference's level,
+and at 1.08 V and 85 C the pair's drains had only 70 mV. In two stages the
+second stage's PMOS runs at the mirror's density, so both drains sit at one
+level, but only while the sinks of both stages hold their ratio; at L = 1
+um the second stage's sink, at 0.65 V, carried 13% more than its share. The
+undershoot at release comes from the Miller capacitor. The second stage's
+gate starts at the supply, and as it falls to its working level it drags the
+reference down with it. Starting the reference and held at mid, which the
+divider keeps in power-down, halves the distance.
+
+A larger NMOS follower and replica (16/0.5 um) cut vg's mismatch sigma from
+5.4 to 3.6 mV in a scratch run of 30 samples at tt, and longer sinks under
+them to 2.8 mV. The sinks slowed the kick's recovery from 102 to 110 ns at
+tt and to 123 ns at ss, 1.08 V, -20 C, and the larger follower stretched
+vg's settling at ff_hot from 431 to 1108 ns, so neither is kept. The diode reference gave 5.9
+mV in the same kind of run. This sigma is a per-column offset of vg and is
+not judged by any row.
+
+The table gives the circuit as built in signoff sim runs of vg_loop and
+bias_start, the window's margin again with the 20 kOhm stand-in.
+
+| Figure | Result |
+|---|---|
+| vg over the twelve crossings and tt | 0.69966 to 0.69989 V |
+| Replica loop margin after the window | 77.8 to 85.5 degrees, crossover 2.8 to 5.2 MHz |
+| Replica loop margin with the window open, four corners | 73.6 to 79.7 degrees |
+| Output follower margin, both loads | 80.6 to 87.3 degrees |
+| vg within 0.1 mV after release, seven corners | 431 ns at ff_hot to 908 ns at ff, 1.32 V, -20 C |
+| Bias currents within 2% after release | 68 to 140 ns |
+| vg noise at tt, 100 kHz to 1 GHz | 74 uV, and about 250 uV with the bypass held on |
+
+The divider draws 0.1 uA from vrefp into vcm, also in power-down, since a
+switch would leave mid floating behind 1 MOhm at release. The amplifier and
+replica draw 30 uA where the diode reference drew 5 uA (signoff sim at tt).
+
+make crossing_conversions on this circuit converts 1/3 twice from 1 us
+after release at four crossings, with the op-amp and halver extracted and
+the other cells on their schematics (signoff sim runs of wake and
+convert_third). The table gives the codes before the change, from the
+runs of section 41 and the wake bench's runs above, and after it.
+
+| Corner | Codes before | Codes after | Error after (LSB) | Wake after (LSB) | Read constant after (uV) |
+|---|---|---|---|---|---|
+| tt, 1.08 V, -20 C | 346, 346 | 342, 341 | 1 | 1 | +34.0 |
+| ff, 1.08 V, 85 C, bcs passives | 348, 347 | 342, 342 | 1 | 0 | +42.6 |
+| ff, 1.08 V, -20 C, bcs passives | 354, 354 | 345, 344 | 4 | 1 | +58.8 |
+| ff, 1.32 V, -20 C, bcs passives | 351, 351 | 344, 344 | 3 | 0 | +69.2 |
+
+The code of 1/3 now meets its 3 LSB at three of the four crossings and
+misses by one code at ff, 1.08 V and -20 C. The step bench inside
+convert_third gives a per-read constant of +37.2 uV there and +49.6 uV at
+1.32 V, against 20 uV, and the model with those step terms agrees with the
+transistor codes within 1 LSB, so the rest of the error follows the read
+constant at fast and cold, not vg. The read constant fitted to the
+conversions' residues rose by about 9 uV at the two crossings that were run
+before; that cause is not located.
+
+The CI run of a156cd6 kept every row that held before at tt and ff_hot.
+The code of 1/3 is 2 LSB off at tt (343 and 342) and 0 at ff_hot, where it
+was 1 and 2, the wake error 1 and 0 LSB, where it was 0 and 1, the step
+bench's constant +9.3 and -14.6 uV, and active power 0.42 mW against 0.39
+mW. hold_leakage's ss_cold figure rose from 44.9 to 860.8 uV. ngspice finds
+no operating point of that bench's network at ss_cold, before the change
+as well, and its default transient fall-back of 10 us now left vg 3.9 mV
+short of its level, so vg drifted 0.23 mV per us through the measuring
+window and its currents into the network read as leakage. The bench and
+bias_start, whose power-down operating point at ss_cold also falls back,
+now run the fall-back for 100 us, and a signoff sim run of hold_leakage at
+ss_cold gives 4.3 uV.
