@@ -99,25 +99,25 @@ Its signoff sim runs give 60.5 degrees at tt with mid at vg and out at 0.65
 V, 63.3 degrees or more at the 12 of 18 points that found an operating point
 at ff_hot, 22.3 degrees at ss_cold and 40.8 degrees at tt, 1.08 V and -20 C
 (doc/design_notes.md sections 44 and 45). The figures other than tt's come
-from the circuit before vg followed the references' midpoint. The margin is lowest with mid near
-vg, where the read path's transmission gates conduct least, and only
-bootstrapped gates on mid and G can lift it at the slow corners. The
-specification's op-amp row is judged on opamp_loop, which closes the loop
-through a stand-in network without the read path's gates and strays and
-passes, so its figures are not quoted. The per-read constant fitted to the
-conversions' own residues is +41.2 uV for adds at tt, against 20 uV, because
-the two pairs' halved references carry offsets of opposite sign that the
-step bench's single figure averages (section 39). Outside CI, make
-step_mismatch runs the step bench at tt with 30 mismatch seeds. In the CI
-run of 2363058, before the holders' bottom-plate gates were widened, one of
-them stopped on a time step too small, so the mismatch row has no figure,
+from the circuit before vg followed the references' midpoint. The margin is
+lowest with mid near vg, where the read path's transmission gates conduct
+least, and only bootstrapped gates on mid and G can lift it at the slow
+corners. The specification's op-amp row is judged on opamp_loop, which
+closes the loop through a stand-in network without the read path's gates and
+strays and passes, so its figures are not quoted. The per-read constant
+fitted to the conversions' own residues is +41.2 uV for adds at tt, against
+20 uV, because the two pairs' halved references carry offsets of opposite
+sign that the step bench's single figure averages (section 39). Outside CI,
+make step_mismatch runs the step bench at tt with 30 mismatch seeds. In the
+CI run of 2363058, before the holders' bottom-plate gates were widened, one
+of them stopped on a time step too small, so the mismatch row has no figure,
 and the other 29 gave 48 uV. Leakage into the held read nodes drifts d by
 more than its 4 uV share (sections 29 and 34). At ss_cold ngspice finds no
 operating point of the leakage bench's network. In the CI run its 10 us
-transient fall-back left vg still settling and gave 860.8 uV, and with a
-100 us fall-back, now in the bench, a signoff sim run gives 4.3 uV. Outside CI, make
-crossing_conversions converts 1/3 at tt, 1.08 V and -20 C, at ff, 1.08 V
-and 85 C, and at ff and -20 C at 1.08 and 1.32 V. Its signoff sim runs on
+transient fall-back left vg still settling and gave 860.8 uV, and with a 100
+us fall-back, now in the bench, a signoff sim run gives 4.3 uV. Outside CI,
+make crossing_conversions converts 1/3 at tt, 1.08 V and -20 C, at ff, 1.08
+V and 85 C, and at ff and -20 C at 1.08 and 1.32 V. Its signoff sim runs on
 this circuit give codes of 1/3 1, 1, 4 and 3 LSB off, against 3, and wake
 errors of 0 and 1 LSB. The one miss, at ff, 1.08 V and -20 C, follows the
 per-read constant of +37.2 uV there (doc/design_notes.md sections 41 and
@@ -131,7 +131,7 @@ The table gives each figure of those runs with its limit and bench.
 | Constant per read, d plus halving offset (uV) | +9.3 | 286.1 | -14.6 | within 20 | step |
 | Same at tt, mean and 3 sigma of 30 mismatch seeds (uV) | no figure, one seed stopped (2363058) | | | within 20 | step, make step_mismatch |
 | Constant per read fitted to both conversions of 1/3, larger of adds and subtracts (uV) | +41.2 | +120.8 | +7.6 | within 20 | convert_third |
-| Drift of d from leakage over the hold times (uV) | 7.5 | 4.3, see below | 69.9 | at most 4 | hold_leakage |
+| Drift of d from leakage over the hold times (uV) | 7.5 | 4.3, see above | 69.9 | at most 4 | hold_leakage |
 | Pair asymmetry | +2.2e-05 | -9.4e-02 | +2.6e-04 | within 3e-4 | halving |
 | Share of a halving left after 45 ns | 1.3e-05 | 1.1e-04 | 5.1e-06 | at most 1e-4 | halving |
 | Largest code error of the seven inputs (LSB) | 2 |  |  | at most 3 | convert_seven |

@@ -1262,9 +1262,9 @@ A larger NMOS follower and replica (16/0.5 um) cut vg's mismatch sigma from
 5.4 to 3.6 mV in a scratch run of 30 samples at tt, and longer sinks under
 them to 2.8 mV. The sinks slowed the kick's recovery from 102 to 110 ns at
 tt and to 123 ns at ss, 1.08 V, -20 C, and the larger follower stretched
-vg's settling at ff_hot from 431 to 1108 ns, so neither is kept. The diode reference gave 5.9
-mV in the same kind of run. This sigma is a per-column offset of vg and is
-not judged by any row.
+vg's settling at ff_hot from 431 to 1108 ns, so neither is kept. The diode
+reference gave 5.9 mV in the same kind of run. This sigma is a per-column
+offset of vg and is not judged by any row.
 
 The table gives the circuit as built in signoff sim runs of vg_loop and
 bias_start, the window's margin again with the 20 kOhm stand-in.
