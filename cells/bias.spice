@@ -22,6 +22,7 @@ XMpdbn pdb    pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u
 XMoff1 out    pd     vss    vss    sg13_lv_nmos w=1u   l=0.13u
 XMoff3 gate   pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u
 XMoff4 rgate  pd     vss    vss    sg13_lv_nmos w=0.3u l=0.13u
+* keeps the second stage off, which would otherwise feed mid from vdd
 XMoff5 second pdb    vdd    vdd    sg13_lv_pmos w=0.3u l=0.13u
 * Hold the reference and the filtered reference at mid, so that the loop
 * wakes within 60 mV of its level. Started from the supply, as the diode
@@ -50,6 +51,7 @@ XRbot  mid    vcm    vss    rhigh  w=0.5u l=67.5u b=9
 * level at every supply. Both sinks are long units of one size, because at
 * L = 1 um their unequal drain levels spoiled that density by 13%.
 XMtail atail  nbias  vss    vss    sg13_lv_nmos w=4u   l=4u  ng=4
+* 16 um2 each, about 1 mV of offset per device (one sigma)
 XMa1   amirror sense atail  vss    sg13_lv_nmos w=4u   l=4u
 XMa2   second mid    atail  vss    sg13_lv_nmos w=4u   l=4u
 * wide, so that their low Vsg leaves the pair's drains room at 1.08 V
@@ -60,7 +62,8 @@ XMam2  second amirror vdd   vdd    sg13_lv_pmos w=8u   l=1u
 XMb    ref    second vdd    vdd    sg13_lv_pmos w=32u  l=1u  ng=4
 XMbk   ref    nbias  vss    vss    sg13_lv_nmos w=8u   l=4u  ng=8
 
-* Miller compensation; the resistor moves the zero into the left half plane
+* Miller compensation, 1 pF for a crossover near 4 MHz and 74 to 80 degrees
+* with the window open; the resistor moves the zero into the left half plane
 XCc    second zero   cap_cmim w=26u l=26u
 XRz    zero   ref    vss    rppd   w=0.5u l=15u
 
@@ -126,7 +129,8 @@ XCgate gate   vss    cap_cmim w=10u l=10u
 *------------------------------------------------------------------------------
 * 24 uA for 0.64 mS, weak inversion, body on its source, so the 0.4 pC kick
 * clears to 10 uV in about 100 ns at tt. 5 um fingers, since the model
-* loses the current of a single finger wider than about 10 um.
+* loses the current of a single finger wider than about 10 um. The source
+* has four fingers so that the replica's source is one of them.
 XMs    out    pbias  vdd    vdd    sg13_lv_pmos w=14.4u l=1u ng=4
 XMf    vss    gate   feedback feedback sg13_lv_pmos w=160u l=0.25u ng=32
 * Decoupling, 7.6 pF, an NMOS in inversion at 0.7 V; vg is pulled to vss in

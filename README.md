@@ -115,12 +115,12 @@ and the other 29 gave 48 uV. Leakage into the held read nodes drifts d by
 more than its 4 uV share (sections 29 and 34). At ss_cold ngspice finds no
 operating point of the leakage bench's network. In the CI run its 10 us
 transient fall-back left vg still settling and gave 860.8 uV, and with a 100
-us fall-back, now in the bench, a signoff sim run gives 4.3 uV. Outside CI,
-make crossing_conversions converts 1/3 at tt, 1.08 V and -20 C, at ff, 1.08
-V and 85 C, and at ff and -20 C at 1.08 and 1.32 V. Its signoff sim runs on
-this circuit give codes of 1/3 1, 1, 4 and 3 LSB off, against 3, and wake
-errors of 0 and 1 LSB. The one miss, at ff, 1.08 V and -20 C, follows the
-per-read constant of +37.2 uV there (doc/design_notes.md sections 41 and
+us fall-back, now in the bench, the CI run of d3c7379 gives 4.3 uV. Outside
+CI, make crossing_conversions converts 1/3 at tt, 1.08 V and -20 C, at ff,
+1.08 V and 85 C, and at ff and -20 C at 1.08 and 1.32 V. Its signoff sim
+runs on this circuit give codes of 1/3 1, 1, 4 and 3 LSB off, against 3, and
+wake errors of 0 and 1 LSB. The one miss, at ff, 1.08 V and -20 C, follows
+the per-read constant of +37.2 uV there (doc/design_notes.md sections 41 and
 46). vg follows the midpoint of vrefp and vcm within 0.34 mV at tt, ss and
 ff at both supply ends and both temperature ends (vg_loop, signoff sim).
 

@@ -1317,3 +1317,18 @@ window and its currents into the network read as leakage. The bench and
 bias_start, whose power-down operating point at ss_cold also falls back,
 now run the fall-back for 100 us, and a signoff sim run of hold_leakage at
 ss_cold gives 4.3 uV.
+
+bias_start's operating point in power-down converged at ss_cold before the
+change and now falls back to a transient one, because power-down leaves
+the amplifier's inner nodes and the replica floating. Two attempts to
+define them were tried on bias_start at ss_cold, tt and ff_hot and not
+kept. Pulling the tail to vss made a path from the second stage's pull-up
+through the pair, 34 to 84 uA in power-down. Pulling it to vdd, with the
+mirror and the replica also tied off, still fell back at ss_cold and
+stretched vg's settling at ff_hot from 429 to 900 ns. The bench runs its
+fall-back for 100 us instead, which changed its ss_cold figures by under 1%
+(settling 122 ns either way), and the cause stays open. The waveforms of
+the CI run of d3c7379 at tt, read as numbers, give a last-bit residue of
+-0.036 mV on out against vcm in the first conversion's second pass,
+decided high, so that pass gives 343 and the other three 342 (dout 685 and
+684); every other decision of the 40 follows its residue's sign.
